@@ -1,0 +1,158 @@
+* Colpim loop gains by Tian's method at every break point
+.include benches/ports.inc
+vdd vdd 0 {vdd}
+vdv dv 0 0
+vdi di 0 0
+
+* The channel joined from its open leaves, as colpim_channel and colpim_core join them, with a probe
+* in each break: series voltage injection vt (driver side l), ammeter vm (load side r), shunt ii.
+xbias vdd vss ibias vc vocm in_attv ip_atti ip_fdcca in_fdcca ip_fdccb in_fdccb ip_tia in_tia colpim_bias
+xattv vdd vss vinp vinn g1 g2 vc vxcm in_attv av_lp av_rp colpim_att_v_open
+xatti vdd vss iinp iinn y1 y2 ip_atti colpim_att_i
+xfdcca vdd vss y1 y2 vxcm fa_lp fa_ln og_lp og_ln ip_fdcca in_fdcca fa_rp fa_rn colpim_fdcc_open
+xfdccb vdd vss y1 y2 vxcm fb_lp fb_ln fa_lp fa_ln ip_fdccb in_fdccb fb_rp fb_rn colpim_fdcc_open
+xtriode fa_lp fa_ln fb_lp fb_ln g1 g2 vss colpim_triode
+xtia vdd vss og_lp og_ln outp outn vocm ip_tia in_tia og_rp og_rn oc_lp oc_rp om_rp om_rn om_lp om_ln colpim_tia_open
+cloadp outp vss 1p
+cloadn outn vss 1p
+
+* wire load estimate, as in the core and the channel
+cw_g1 g1 vss 10f
+cw_g2 g2 vss 10f
+cw_y1 y1 vss 15f
+cw_y2 y2 vss 15f
+cw_vxcm vxcm vss 10f
+cw_xap fa_lp vss 10f
+cw_xan fa_ln vss 10f
+cw_xbp fb_lp vss 10f
+cw_xbn fb_ln vss 10f
+cw_zp og_lp vss 20f
+cw_zn og_ln vss 20f
+cw_vc vc vss 20f
+cw_vocm vocm vss 20f
+
+* probes: FDCC A X, FDCC B X, att_v CM, OTA input, CMFB, Miller
+vt_fa_p fa_jp fa_lp dc 0 ac 0
+vm_fa_p fa_jp fa_rp dc 0
+ii_fa_p 0 fa_jp dc 0 ac 0
+vt_fa_n fa_jn fa_ln dc 0 ac 0
+vm_fa_n fa_jn fa_rn dc 0
+ii_fa_n 0 fa_jn dc 0 ac 0
+
+vt_fb_p fb_jp fb_lp dc 0 ac 0
+vm_fb_p fb_jp fb_rp dc 0
+ii_fb_p 0 fb_jp dc 0 ac 0
+vt_fb_n fb_jn fb_ln dc 0 ac 0
+vm_fb_n fb_jn fb_rn dc 0
+ii_fb_n 0 fb_jn dc 0 ac 0
+
+vt_av_p av_jp av_lp dc 0 ac 0
+vm_av_p av_jp av_rp dc 0
+ii_av_p 0 av_jp dc 0 ac 0
+
+vt_og_p og_jp og_lp dc 0 ac 0
+vm_og_p og_jp og_rp dc 0
+ii_og_p 0 og_jp dc 0 ac 0
+vt_og_n og_jn og_ln dc 0 ac 0
+vm_og_n og_jn og_rn dc 0
+ii_og_n 0 og_jn dc 0 ac 0
+
+vt_oc_p oc_jp oc_lp dc 0 ac 0
+vm_oc_p oc_jp oc_rp dc 0
+ii_oc_p 0 oc_jp dc 0 ac 0
+
+vt_om_p om_jp om_lp dc 0 ac 0
+vm_om_p om_jp om_rp dc 0
+ii_om_p 0 om_jp dc 0 ac 0
+vt_om_n om_jn om_ln dc 0 ac 0
+vm_om_n om_jn om_rn dc 0
+ii_om_n 0 om_jn dc 0 ac 0
+
+.control
+* fdcc A, differential and common mode
+alter vt_fa_p acmag = 0.5
+alter vt_fa_n acmag = -0.5
+ac dec 20 100 10g
+write stab_fdcc_a_x_dm_v.raw v(fa_lp) v(fa_ln) v(fa_jp) v(fa_jn) i(vt_fa_p) i(vt_fa_n) i(vm_fa_p) i(vm_fa_n)
+alter vt_fa_n acmag = 0.5
+ac dec 20 100 10g
+write stab_fdcc_a_x_cm_v.raw v(fa_lp) v(fa_ln) v(fa_jp) v(fa_jn) i(vt_fa_p) i(vt_fa_n) i(vm_fa_p) i(vm_fa_n)
+alter vt_fa_p acmag = 0
+alter vt_fa_n acmag = 0
+alter ii_fa_p acmag = 0.5
+alter ii_fa_n acmag = -0.5
+ac dec 20 100 10g
+write stab_fdcc_a_x_dm_i.raw v(fa_lp) v(fa_ln) v(fa_jp) v(fa_jn) i(vt_fa_p) i(vt_fa_n) i(vm_fa_p) i(vm_fa_n)
+alter ii_fa_n acmag = 0.5
+ac dec 20 100 10g
+write stab_fdcc_a_x_cm_i.raw v(fa_lp) v(fa_ln) v(fa_jp) v(fa_jn) i(vt_fa_p) i(vt_fa_n) i(vm_fa_p) i(vm_fa_n)
+alter ii_fa_p acmag = 0
+alter ii_fa_n acmag = 0
+
+* fdcc B, differential and common mode
+alter vt_fb_p acmag = 0.5
+alter vt_fb_n acmag = -0.5
+ac dec 20 100 10g
+write stab_fdcc_b_x_dm_v.raw v(fb_lp) v(fb_ln) v(fb_jp) v(fb_jn) i(vt_fb_p) i(vt_fb_n) i(vm_fb_p) i(vm_fb_n)
+alter vt_fb_n acmag = 0.5
+ac dec 20 100 10g
+write stab_fdcc_b_x_cm_v.raw v(fb_lp) v(fb_ln) v(fb_jp) v(fb_jn) i(vt_fb_p) i(vt_fb_n) i(vm_fb_p) i(vm_fb_n)
+alter vt_fb_p acmag = 0
+alter vt_fb_n acmag = 0
+alter ii_fb_p acmag = 0.5
+alter ii_fb_n acmag = -0.5
+ac dec 20 100 10g
+write stab_fdcc_b_x_dm_i.raw v(fb_lp) v(fb_ln) v(fb_jp) v(fb_jn) i(vt_fb_p) i(vt_fb_n) i(vm_fb_p) i(vm_fb_n)
+alter ii_fb_n acmag = 0.5
+ac dec 20 100 10g
+write stab_fdcc_b_x_cm_i.raw v(fb_lp) v(fb_ln) v(fb_jp) v(fb_jn) i(vt_fb_p) i(vt_fb_n) i(vm_fb_p) i(vm_fb_n)
+alter ii_fb_p acmag = 0
+alter ii_fb_n acmag = 0
+
+* att_v common mode
+alter vt_av_p acmag = 1
+ac dec 20 100 10g
+write stab_att_v_cm_v.raw v(av_lp) v(av_jp) i(vt_av_p) i(vm_av_p)
+alter vt_av_p acmag = 0
+alter ii_av_p acmag = 1
+ac dec 20 100 10g
+write stab_att_v_cm_i.raw v(av_lp) v(av_jp) i(vt_av_p) i(vm_av_p)
+alter ii_av_p acmag = 0
+
+* OTA differential loop through RF
+alter vt_og_p acmag = 0.5
+alter vt_og_n acmag = -0.5
+ac dec 20 100 10g
+write stab_ota_dm_v.raw v(og_lp) v(og_ln) v(og_jp) v(og_jn) i(vt_og_p) i(vt_og_n) i(vm_og_p) i(vm_og_n)
+alter vt_og_p acmag = 0
+alter vt_og_n acmag = 0
+alter ii_og_p acmag = 0.5
+alter ii_og_n acmag = -0.5
+ac dec 20 100 10g
+write stab_ota_dm_i.raw v(og_lp) v(og_ln) v(og_jp) v(og_jn) i(vt_og_p) i(vt_og_n) i(vm_og_p) i(vm_og_n)
+alter ii_og_p acmag = 0
+alter ii_og_n acmag = 0
+
+* CMFB
+alter vt_oc_p acmag = 1
+ac dec 20 100 10g
+write stab_cmfb_v.raw v(oc_lp) v(oc_jp) i(vt_oc_p) i(vm_oc_p)
+alter vt_oc_p acmag = 0
+alter ii_oc_p acmag = 1
+ac dec 20 100 10g
+write stab_cmfb_i.raw v(oc_lp) v(oc_jp) i(vt_oc_p) i(vm_oc_p)
+alter ii_oc_p acmag = 0
+
+* Miller loops, differential
+alter vt_om_p acmag = 0.5
+alter vt_om_n acmag = -0.5
+ac dec 20 100 10g
+write stab_miller_dm_v.raw v(om_lp) v(om_ln) v(om_jp) v(om_jn) i(vt_om_p) i(vt_om_n) i(vm_om_p) i(vm_om_n)
+alter vt_om_p acmag = 0
+alter vt_om_n acmag = 0
+alter ii_om_p acmag = 0.5
+alter ii_om_n acmag = -0.5
+ac dec 20 100 10g
+write stab_miller_dm_i.raw v(om_lp) v(om_ln) v(om_jp) v(om_jn) i(vt_om_p) i(vt_om_n) i(vm_om_p) i(vm_om_n)
+.endc
+.end

@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who worked concrete cases through
+it. Each finding below was fixed in the plan. The last column names the bench or test that now covers
+it; every bench runs at the five locked corners in ``signoff run signoff/colpim.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - VC made as 10 uA into rsil plus a diode reaches 1.0 to 1.1 V at ss_hot and 0.75 V at ff_cold,
+       so att_v's PMOS sources lose saturation and VXCM and VOCM inherit the spread.
+     - blocks nonlinearity and function at ss_hot
+     - VC and VOCM come from a long-L NMOS diode near its zero-TC current with rsil setting only a
+       ratio. VXCM is taken from att_v's real output CM less a replica VGS.
+     - ``levels`` (rows vc_window, vxcm_window, vocm_window) at every corner; ``startup`` prints 1000
+       when a level leaves its window
+   * - R2
+     - A single-stage folded-cascode TIA supplies the Z current through its input pair, which clips at
+       ss_cold, and its transimpedance is RF - 1/gm.
+     - blocks nonlinearity and function
+     - A class-AB output stage supplies RF, the CMFB sense and the load, so the input pair is steered by
+       at most 30 % at full scale.
+     - ``dc_surface`` and ``function`` at every corner, ``stability`` (OTA and Miller loops)
+   * - R3
+     - RF sized from beta = 2 mA/V2 gives k = 6.2 /V at tt, below function_typical.
+     - blocks function_typical
+     - RF is sized from the kit's beta (1.65 mA/V2 for MG) at about 18 kohm a side.
+     - ``function`` at tt (function_typical) and at every corner (function_corners)
+   * - R4
+     - The Y-node pole (large Y-pair gates on 5 to 7 kohm) sits at 4 to 8 MHz at ss_hot.
+     - degrades or blocks bandwidth
+     - att_i loads at most 4 kohm, Y pair in weak inversion, Y pole budgeted at 20 MHz or more.
+     - ``ac_ports`` (current port) at ss_hot
+   * - R5
+     - Mean + 3 sigma taken on dBFS values reads about 10 dB worse than on amplitudes, and two
+       feedthrough sources were missing.
+     - blocks feedthrough as encoded
+     - Feedthrough and ripple print linear amplitudes in %FS, FS measured in the same run.
+     - ``feedthrough`` and ``ripple`` over 30 mismatch samples; tests of the tone measurement
+   * - R6
+     - The offset budget gives 15.3 %FS with 200 um2 pairs.
+     - blocks offset
+     - MG overdrive near 0.2 V, FDCC pairs and loads sized from the budget, Z quiescent current small.
+     - ``offset`` over 30 mismatch samples
+   * - R7
+     - At the ripple trough (1.09 V) att_v's sources, att_i's tails, the FDCC and TIA tails reach VDSAT.
+     - blocks ripple at the ss corners
+     - Every VDD-referenced stack is budgeted at 1.09 V; single long-L sources where no cascode fits.
+     - ``ripple`` at ss_cold and ss_hot, inputs at zero and at +0.2 V
+   * - R8
+     - att_v with 5 kohm loads steers 0.65 of its tail at ff_cold, leaving 0.7 %FS of cubic error.
+     - blocks nonlinearity at ff_cold
+     - RL about 16 kohm and RS about 56 kohm keep the steering at or below 0.3.
+     - ``dc_surface`` at ff_cold
+   * - R9
+     - A channel with a CM loop stuck at a rail still settles to 0 V differential at zero inputs, so
+       start-up passed a dead channel.
+     - start-up could pass a broken channel
+     - Start-up runs at +0.2 V on both ports and prints 1000 unless the output gain, VC, VXCM, VOCM and
+       the att_v CM lie within their windows. The reference arrives with, after and before VDD.
+     - ``startup`` at every corner, three runs each
+   * - S1
+     - A constant replica current gives an MG overdrive proportional to 1/sqrt(beta): 0.20 V at tt
+       falls to 0.162 V at ss_cold, and 0.087 V at full-scale swings, below the 0.10 V that the
+       specification asks for. Nothing measured it.
+     - blocks linearity at ss_cold
+     - The replica is biased for a higher overdrive at tt, and the overdrive is measured.
+     - rows mg_overdrive_zero (``levels``) and mg_overdrive_full_scale (``function``) at every
+       corner; ``startup`` prints 1000 below 0.10 V
+   * - S2
+     - No figure measured the output common mode itself. A CMFB referenced to VC instead of VOCM
+       leaves the outputs at 0.80 V while every differential row and the VOCM check still pass.
+     - ships a wrong output level
+     - The function bench prints (outp + outn)/2 at zero and full-scale inputs and voids the gain
+       outside 0.57 to 0.63 V; start-up checks it too.
+     - row output_common_mode (``function``) at every corner; ``startup``
+
+R1 to R9 come from the review of the plan, S1 and S2 from a second reading of the plan and the
+specification. The second reading simulated nothing; both cases held for the plan as written.
