@@ -8,10 +8,12 @@ CORNER ?= tt
 
 all: typical
 
-# every bench once at one corner, then the table that signoff leaves
+# every bench once at one corner, then the rows of the tables that signoff leaves
 typical:
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
-	@cat build/signoff/colpim.sim.startup/spec/table.md
+	@status=0; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) > /dev/null || status=1; done; \
+	head -n 2 build/signoff/colpim.sim.levels/spec/table.md; \
+	for bench in $(BENCHES); do tail -n +3 build/signoff/colpim.sim.$$bench/spec/table.md; done; \
+	exit $$status
 
 test: pytest signoff
 

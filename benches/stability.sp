@@ -6,11 +6,11 @@ vdi di 0 0
 
 * The channel joined from its open leaves, as colpim_channel and colpim_core join them, with a probe
 * in each break: series voltage injection vt (driver side l), ammeter vm (load side r), shunt ii.
-xbias vdd vss ibias vc vocm in_attv ip_atti ip_fdcca in_fdcca ip_fdccb in_fdccb ip_tia in_tia colpim_bias
+xbias vdd vss ibias vc vocm in_attv ip_atti ip_fdcca in_fdcca ip_fdccb in_fdccb ip_tia in_tia bg_lp bg_rp bo_lp bo_rp colpim_bias_open
 xattv vdd vss vinp vinn g1 g2 vc vxcm in_attv av_lp av_rp colpim_att_v_open
 xatti vdd vss iinp iinn y1 y2 ip_atti colpim_att_i
 xfdcca vdd vss y1 y2 vxcm fa_lp fa_ln og_lp og_ln ip_fdcca in_fdcca fa_rp fa_rn colpim_fdcc_open
-xfdccb vdd vss y1 y2 vxcm fb_lp fb_ln fa_lp fa_ln ip_fdccb in_fdccb fb_rp fb_rn colpim_fdcc_open
+xfdccb vdd vss y1 y2 vxcm fb_lp fb_ln og_ln og_lp ip_fdccb in_fdccb fb_rp fb_rn colpim_fdcc_open
 xtriode fa_lp fa_ln fb_lp fb_ln g1 g2 vss colpim_triode
 xtia vdd vss og_lp og_ln outp outn vocm ip_tia in_tia og_rp og_rn oc_lp oc_rp om_rp om_rn om_lp om_ln colpim_tia_open
 cloadp outp vss 1p
@@ -31,7 +31,15 @@ cw_zn og_ln vss 20f
 cw_vc vc vss 20f
 cw_vocm vocm vss 20f
 
-* probes: FDCC A X, FDCC B X, att_v CM, OTA input, CMFB, Miller
+* probes: VC and VOCM generators, FDCC A X, FDCC B X, att_v CM, OTA input, CMFB, Miller
+vt_bg_p bg_jp bg_lp dc 0 ac 0
+vm_bg_p bg_jp bg_rp dc 0
+ii_bg_p 0 bg_jp dc 0 ac 0
+
+vt_bo_p bo_jp bo_lp dc 0 ac 0
+vm_bo_p bo_jp bo_rp dc 0
+ii_bo_p 0 bo_jp dc 0 ac 0
+
 vt_fa_p fa_jp fa_lp dc 0 ac 0
 vm_fa_p fa_jp fa_rp dc 0
 ii_fa_p 0 fa_jp dc 0 ac 0
@@ -69,6 +77,26 @@ vm_om_n om_jn om_rn dc 0
 ii_om_n 0 om_jn dc 0 ac 0
 
 .control
+* VC generator
+alter vt_bg_p acmag = 1
+ac dec 20 100 10g
+write stab_bias_vc_v.raw v(bg_lp) v(bg_jp) i(vt_bg_p) i(vm_bg_p)
+alter vt_bg_p acmag = 0
+alter ii_bg_p acmag = 1
+ac dec 20 100 10g
+write stab_bias_vc_i.raw v(bg_lp) v(bg_jp) i(vt_bg_p) i(vm_bg_p)
+alter ii_bg_p acmag = 0
+
+* VOCM generator
+alter vt_bo_p acmag = 1
+ac dec 20 100 10g
+write stab_bias_vocm_v.raw v(bo_lp) v(bo_jp) i(vt_bo_p) i(vm_bo_p)
+alter vt_bo_p acmag = 0
+alter ii_bo_p acmag = 1
+ac dec 20 100 10g
+write stab_bias_vocm_i.raw v(bo_lp) v(bo_jp) i(vt_bo_p) i(vm_bo_p)
+alter ii_bo_p acmag = 0
+
 * fdcc A, differential and common mode
 alter vt_fa_p acmag = 0.5
 alter vt_fa_n acmag = -0.5

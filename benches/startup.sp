@@ -10,6 +10,13 @@ vns vns 0 0.75
 vpi ips 0 0.4
 vni ins 0 0.2
 
+* The reference source stops sinking at about -0.6 V, as a real mirror output would, so a
+* reference that is on before vdd cannot drag ibias to an unbounded voltage.
+.model refclamp d(is=1e-15)
+dwith vss with_ibias refclamp
+dafter vss after_ibias refclamp
+dbefore vss before_ibias refclamp
+
 * reference ramps with vdd
 iwith with_ibias vss pwl(0 0 5u 10u)
 rwithvp vps with_vinp 1k
@@ -44,7 +51,8 @@ cbeforen before_outn vss 1p
 save with_outp with_outn v(xwith.vc) v(xwith.vocm) v(xwith.xcore.vxcm) v(xwith.xcore.g1) v(xwith.xcore.g2) v(xwith.xcore.xbp) v(xwith.xcore.xbn) @n.xwith.xcore.xtriode.xmg2.nsg13_lv_nmos[vth]
 save after_outp after_outn v(xafter.vc) v(xafter.vocm) v(xafter.xcore.vxcm) v(xafter.xcore.g1) v(xafter.xcore.g2) v(xafter.xcore.xbp) v(xafter.xcore.xbn) @n.xafter.xcore.xtriode.xmg2.nsg13_lv_nmos[vth]
 save before_outp before_outn v(xbefore.vc) v(xbefore.vocm) v(xbefore.xcore.vxcm) v(xbefore.xcore.g1) v(xbefore.xcore.g2) v(xbefore.xcore.xbp) v(xbefore.xcore.xbn) @n.xbefore.xcore.xtriode.xmg2.nsg13_lv_nmos[vth]
-tran 20n 45u 0 50n
+* every node starts at 0 V, as it does before the supply ramp
+tran 20n 45u 0 50n uic
 write startup.raw
 .endc
 .end

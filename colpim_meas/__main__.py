@@ -49,18 +49,16 @@ def full_scale(time, out, zero_window, full_window):
     return value
 
 
-def overdrive(plot, start, stop):
-    """Smallest triode overdrive against the higher of its two terminals, over a window."""
+def overdrive(plot, windows):
+    """Smallest triode overdrive against the higher of its two terminals, over settled windows."""
     time = raw.vector(plot, "time")
     worst = np.inf
     for gate, plus, minus, device in (("g1", "xap", "xan", "xmg1"), ("g2", "xbp", "xbn", "xmg2")):
         vth = raw.vector(plot, "v(@n.xdut.xcore.xtriode.%s.nsg13_lv_nmos[vth])" % device)
         high = np.maximum(raw.vector(plot, "v(xdut.xcore.%s)" % plus), raw.vector(plot, "v(xdut.xcore.%s)" % minus))
         margin = raw.vector(plot, "v(xdut.xcore.%s)" % gate) - high - vth
-        mask = (time >= start) & (time <= stop)
-        if not np.any(mask):
-            raise MeasureError("overdrive window is empty")
-        worst = min(worst, float(np.min(margin[mask])))
+        for window in windows:
+            worst = min(worst, figures.window_mean(time, margin, *window))
     return worst
 
 
@@ -129,7 +127,7 @@ def function(folder):
     emit("product_gain", gain)
     for value in output_cm:
         emit("output_cm_v", value)
-    emit("mg_overdrive_v", overdrive(plot, 2.5e-6, 11e-6))
+    emit("mg_overdrive_v", overdrive(plot, [states[name] for name in ("pp", "pm", "mp", "mm")]))
 
 
 def levels(folder):
@@ -139,7 +137,7 @@ def levels(folder):
     emit("vc_v", figures.window_mean(time, raw.vector(plot, "v(xdut.vc)"), *window))
     emit("vxcm_v", figures.window_mean(time, raw.vector(plot, "v(xdut.xcore.vxcm)"), *window))
     emit("vocm_v", figures.window_mean(time, raw.vector(plot, "v(xdut.vocm)"), *window))
-    emit("mg_overdrive_v", overdrive(plot, *window))
+    emit("mg_overdrive_v", overdrive(plot, [window]))
 
 
 STARTUP_RUNS = (("with", 5e-6), ("after", 15.01e-6), ("before", 5e-6))

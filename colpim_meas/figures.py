@@ -116,8 +116,14 @@ def tian_loop_gain(voltage_ratio, current_ratio):
     return (tv * ti - 1.0) / (tv + ti + 2.0)
 
 
-def phase_margin(frequency, loop_gain):
-    """Phase margin at the last unity crossing, with the phase taken relative to the band of largest gain."""
+def phase_margin(frequency, loop_gain, inner_positive=False):
+    """Phase margin at the last unity crossing, with the crossover frequency.
+
+    The phase is unwrapped from the band of largest gain, where a negative-feedback loop sits near
+    0 degrees. With inner_positive, the break is known to open the loop across an inner positive
+    loop, so the opened circuit has a right-half-plane pole and the return ratio starts above one at
+    180 degrees; such a loop is judged by its distance from -1 at crossover. Return ratios alone
+    cannot tell that case from plain positive feedback, so the caller must state it."""
     frequency = np.asarray(frequency, float)
     loop_gain = np.asarray(loop_gain, complex)
     _check(frequency, np.abs(loop_gain))
@@ -128,15 +134,20 @@ def phase_margin(frequency, loop_gain):
     if above[-1]:
         raise MeasureError("the loop gain is still above one at the end of the sweep")
     crossing = np.nonzero(above[:-1] & ~above[1:])[0][-1]
-    peak = int(np.argmax(magnitude))
-    if np.real(loop_gain[peak]) <= 0:
-        raise MeasureError("the loop is not negative feedback where its gain peaks")
-    phase = np.unwrap(np.angle(loop_gain))
-    phase -= 2 * np.pi * np.round(phase[peak] / (2 * np.pi))
     low, high = crossing, crossing + 1
     weight = np.log(magnitude[low]) / (np.log(magnitude[low]) - np.log(magnitude[high]))
-    at_crossing = phase[low] + weight * (phase[high] - phase[low])
-    return float(180.0 + np.degrees(at_crossing)), float(frequency[low] * (frequency[high] / frequency[low]) ** weight)
+    crossover = float(frequency[low] * (frequency[high] / frequency[low]) ** weight)
+    peak = int(np.argmax(magnitude))
+    phase = np.unwrap(np.angle(loop_gain))
+    if np.real(loop_gain[peak]) > 0:
+        phase -= 2 * np.pi * np.round(phase[peak] / (2 * np.pi))
+        at_crossing = phase[low] + weight * (phase[high] - phase[low])
+        return float(180.0 + np.degrees(at_crossing)), crossover
+    if inner_positive and above[0] and np.real(loop_gain[0]) < 0 and abs(np.imag(loop_gain[0])) < 0.1 * magnitude[0]:
+        at_crossing = phase[low] + weight * (phase[high] - phase[low])
+        wrapped = np.angle(np.exp(1j * at_crossing))
+        return float(180.0 - abs(np.degrees(wrapped))), crossover
+    raise MeasureError("the loop is not negative feedback where its gain peaks")
 
 
 # Worst case

@@ -9,6 +9,8 @@ from .figures import MeasureError
 
 # loop name, probe prefix in the deck, injection mode
 LOOPS = (
+    ("bias_vc", "bg", "single"),
+    ("bias_vocm", "bo", "single"),
     ("fdcc_a_x_dm", "fa", "dm"),
     ("fdcc_a_x_cm", "fa", "cm"),
     ("fdcc_b_x_dm", "fb", "dm"),
@@ -50,10 +52,15 @@ def loop_gain(folder, name, prefix, mode):
     return frequency, figures.tian_loop_gain(tv, ti)
 
 
+# The TIA's input common mode follows its output through RF, a positive loop with a gain above one
+# once the CMFB is opened, so the CMFB break is judged from -1 (see figures.phase_margin).
+INNER_POSITIVE = {"cmfb"}
+
+
 def run(folder):
     for name, prefix, mode in LOOPS:
         frequency, gain = loop_gain(folder, name, prefix, mode)
-        margin, crossover = figures.phase_margin(frequency, gain)
+        margin, crossover = figures.phase_margin(frequency, gain, inner_positive=name in INNER_POSITIVE)
         print("# %s: %.1f deg at %.3g MHz, %.1f dB at %.3g Hz" % (
             name, margin, crossover / 1e6, 20 * np.log10(abs(gain[0])), frequency[0]))
         print("phase_margin_deg = %.4g" % margin)

@@ -32,7 +32,8 @@ it; every bench runs at the five locked corners in ``signoff run signoff/colpim.
    * - R3
      - RF sized from beta = 2 mA/V2 gives k = 6.2 /V at tt, below function_typical.
      - blocks function_typical
-     - RF is sized from the kit's beta (1.65 mA/V2 for MG) at about 18 kohm a side.
+     - RF is sized from the kit's beta (1.65 mA/V2 for MG) at about 18 kohm a side. C1 later moved MG
+       to W/L = 1 and RF to 77.6 kohm, again from the simulated scale factor.
      - ``function`` at tt (function_typical) and at every corner (function_corners)
    * - R4
      - The Y-node pole (large Y-pair gates on 5 to 7 kohm) sits at 4 to 8 MHz at ss_hot.
@@ -83,5 +84,54 @@ it; every bench runs at the five locked corners in ``signoff run signoff/colpim.
        outside 0.57 to 0.63 V; start-up checks it too.
      - row output_common_mode (``function``) at every corner; ``startup``
 
+   * - C1
+     - With MG at W/L = 4 its channel (about 0.4 mS) loads each FDCC X output with about 1.3 kohm, so
+       the X loop keeps 23 dB at tt and 10 dB at ff_hot, vx falls 24 % short at ss_cold and the
+       channel reads 3.4 /V at ff_hot.
+     - blocks function_corners
+     - MG goes to W/L = 1 (4u/4u) and RF to 77.6 kohm a side; the VXCM replica takes MG's L (2u/4u).
+     - ``function`` and ``dc_surface`` at every corner
+   * - C2
+     - With FDCC B's Z into FDCC A's X, A's output carries I_MG1 - I_MG2 and B's carries I_MG2, so
+       their vx errors differ and the four quadrants differ by 7 % at tt.
+     - blocks nonlinearity
+     - B's Z outputs are crossed onto A's at the TIA inputs, so both X outputs carry alike loads and
+       the error is a common gain error.
+     - ``dc_surface`` (nonlinearity) and ``function`` at every corner
+   * - C3
+     - After C1 the full-scale Z current is about 2 uA while each Z output idles near 6 uA, so the Z
+       copy error alone gives 26 %FS of offset at 3 sigma; with the FDCC X offset the row reads
+       45.6 %FS.
+     - blocks offset
+     - Open: a lower Z idle current or better-matched copies, and larger FDCC pairs.
+     - ``offset`` over 30 samples; listed in signoff/pending
+   * - C4
+     - With RF at 80.8 kohm the scale factor reaches 12.2 /V at ff_cold with slow resistors (a
+       crossing) and 11.87 /V at ss_cold.
+     - blocks function_corners at a crossing
+     - RF cut by 4 % to 77.6 kohm.
+     - ``function`` at every corner; the crossings are listed in signoff/pending until run
+   * - C5
+     - At ss_hot VC is 0.87 V and MG's VT 0.22 V, so VXCM (0.359 V) and the zero-input overdrive
+       (0.278 V) cannot both lie in their windows, and start-up prints 1000 there.
+     - blocks startup and vxcm_window at ss_hot
+     - Open: VC must come down by about 10 mV at ss_hot, or the X common mode's 9 mV systematic
+       offset must go.
+     - ``levels`` and ``startup`` at ss_hot; listed in signoff/pending
+   * - C6
+     - Feedthrough reads 10.85 %FS at mean + 3 sigma, mostly from att_v's output offset (sigma about
+       3.5 %FS) and now from all four Z copies.
+     - blocks feedthrough
+     - Open: att_v offset and the Z copy error of C3.
+     - ``feedthrough`` over 30 samples; listed in signoff/pending
+
 R1 to R9 come from the review of the plan, S1 and S2 from a second reading of the plan and the
-specification. The second reading simulated nothing; both cases held for the plan as written.
+specification. The second reading simulated nothing; both cases held for the plan as written (the
+ss_cold beta of 1.5 times typical behind S1 was confirmed in a device run here).
+
+C1 and C2 change the plan. They were made during the first transistor-level design, and were then
+reviewed in the same way by a reviewer who had no part in them. That review ran operating points of
+the whole channel at the corners and crossings, 30 mismatch operating points at tt, and the project's
+function, levels, ac_ports and startup benches at some corners, and found C3 to C6. It confirmed that
+the Z crossing has the right signs and keeps the four quadrants within 0.1 %, that vx is 1.4 to 2.2 %
+short in common for both FDCCs, and that MG's VT mismatch at the new size is unchanged.

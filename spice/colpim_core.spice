@@ -5,9 +5,9 @@
 xattv vdd vss vinp vinn g1 g2 vc vxcm in_attv colpim_att_v
 xatti vdd vss iinp iinn y1 y2 ip_atti colpim_att_i
 
-* conveyors: B's Z returns I_MG2 into A's X, so A's Z carries I_MG1 - I_MG2
+* conveyors: B's Z crossed onto A's, so the TIA takes I_MG1 - I_MG2 and both X outputs carry alike loads
 xfdcca vdd vss y1 y2 vxcm xap xan zp zn ip_fdcca in_fdcca colpim_fdcc
-xfdccb vdd vss y1 y2 vxcm xbp xbn xap xan ip_fdccb in_fdccb colpim_fdcc
+xfdccb vdd vss y1 y2 vxcm xbp xbn zn zp ip_fdccb in_fdccb colpim_fdcc
 
 * triode pair
 xtriode xap xan xbp xbn g1 g2 vss colpim_triode

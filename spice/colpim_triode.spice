@@ -1,7 +1,7 @@
 * colpim triode pair
 .subckt colpim_triode xap xan xbp xbn g1 g2 vss
-* MG1 across FDCC A's X, MG2 across FDCC B's X; W/L = 4 sets beta = 1.65 mA/V2 at tt,
-* L = 2u keeps the VT mismatch near 1.4 mV and the gate load near 0.25 pF
-xmg1 xap g1 xan vss sg13_lv_nmos w=8u l=2u ng=2
-xmg2 xbp g2 xbn vss sg13_lv_nmos w=8u l=2u ng=2
+* MG1 across FDCC A's X, MG2 across FDCC B's X. W/L = 1 keeps each X load near 5 kohm, so the
+* conveyors hold their loop gain with a few uA of output current. WL = 16 um2 for VT matching.
+xmg1 xap g1 xan vss sg13_lv_nmos w=4u l=4u
+xmg2 xbp g2 xbn vss sg13_lv_nmos w=4u l=4u
 .ends colpim_triode

@@ -153,6 +153,24 @@ def test_positive_feedback_is_refused():
         figures.phase_margin(frequency, -two_pole_loop(frequency, 1000, 10e3, 20e6))
 
 
+@pytest.mark.parametrize("zero", [2e6, 8e6])
+def test_phase_margin_of_a_loop_opened_across_an_inner_positive_loop(zero):
+    # T(0) = -8: the opened loop has a right-half-plane pole and closes stable through one
+    # counter-clockwise encirclement, so the margin is the distance from -180 degrees at crossover
+    frequency = np.logspace(2, 10, 1601)
+    s = 1j * frequency
+    loop = 8 * (s / zero - 1) / ((1 + s / 1e6) * (1 + s / 5e7))
+    margin, crossover = figures.phase_margin(frequency, loop, inner_positive=True)
+    with pytest.raises(MeasureError):
+        figures.phase_margin(frequency, loop)
+    dense = np.logspace(5, 9, 400001)
+    sd = 1j * dense
+    exact = 8 * (sd / zero - 1) / ((1 + sd / 1e6) * (1 + sd / 5e7))
+    at = np.argmin(np.abs(np.abs(exact) - 1))
+    assert crossover == pytest.approx(dense[at], rel=0.01)
+    assert margin == pytest.approx(180 - abs(np.degrees(np.angle(exact[at]))), abs=0.3)
+
+
 def test_loop_below_one_is_refused():
     frequency = np.logspace(2, 10, 81)
     with pytest.raises(MeasureError):
