@@ -89,20 +89,22 @@ def offset(folder):
     emit("offset_pct", 100.0 * zero / scale)
 
 
-def feedthrough(folder):
-    plot = single_plot(folder, "feedthrough.raw")
+def worst_tone(folder, bench, frequency, periods, starts, zero_window, full_window):
+    """The larger of two tone amplitudes in %FS, with full scale from the same run."""
+    plot = single_plot(folder, bench + ".raw")
     time, out = raw.vector(plot, "time"), differential(plot)
-    scale = full_scale(time, out, (61.4e-6, 61.9e-6), (63.5e-6, 64e-6))
-    ports = [figures.tone_amplitude(time, out, 100e3, start, 2) for start in (10e-6, 40e-6)]
-    emit("feedthrough_pct", 100.0 * figures.worst(ports, "max") / scale)
+    scale = full_scale(time, out, zero_window, full_window)
+    amplitudes = [figures.tone_amplitude(time, out, frequency, start, periods) for start in starts]
+    return 100.0 * figures.worst(amplitudes, "max") / scale
+
+
+def feedthrough(folder):
+    emit("feedthrough_pct", worst_tone(folder, "feedthrough", 100e3, 2, (10e-6, 40e-6),
+                                       (61.4e-6, 61.9e-6), (63.5e-6, 64e-6)))
 
 
 def ripple(folder):
-    plot = single_plot(folder, "ripple.raw")
-    time, out = raw.vector(plot, "time"), differential(plot)
-    scale = full_scale(time, out, (2e-6, 6e-6), (8e-6, 12e-6))
-    amplitudes = [figures.tone_amplitude(time, out, 1e6, start, 4) for start in (2e-6, 8e-6)]
-    emit("ripple_pct", 100.0 * figures.worst(amplitudes, "max") / scale)
+    emit("ripple_pct", worst_tone(folder, "ripple", 1e6, 4, (2e-6, 8e-6), (2e-6, 6e-6), (8e-6, 12e-6)))
 
 
 def power(folder):
