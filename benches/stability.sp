@@ -6,6 +6,7 @@ vdi di 0 0
 
 * The channel joined from its open leaves, as colpim_channel and colpim_core join them, with a probe
 * in each break: series voltage injection vt (driver side l), ammeter vm (load side r), shunt ii.
+* A test checks that this wiring stays equal to the core's and the channel's.
 xbias vdd vss ibias vc vocm in_attv ip_atti ip_fdcca in_fdcca ip_fdccb in_fdccb ip_tia in_tia bg_lp bg_rp bo_lp bo_rp colpim_bias_open
 xattv vdd vss vinp vinn g1 g2 vc vxcm in_attv av_lp av_rp colpim_att_v_open
 xatti vdd vss iinp iinn y1 y2 ip_atti colpim_att_i
