@@ -3,7 +3,7 @@ Stability bench wired unlike the core
 
 The stability bench joins the open leaves itself, so it repeats the wiring of colpim_core and
 colpim_channel. When FDCC B's Z outputs were moved from A's X terminals to the TIA inputs in the core,
-the bench kept the old wiring for one full run, and its FDCC margins (40 to 63 degrees on the
+the bench kept the old wiring for one full run, and its FDCC margins (51 to 77 degrees on the
 common-mode loops, with A and B differing) belonged to a circuit that no longer existed. The run
 after the fix gave equal A and B margins, 67 to 85 degrees.
 
