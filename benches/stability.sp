@@ -4,29 +4,17 @@ vdd vdd 0 {vdd}
 vdv dv 0 0
 vdi di 0 0
 
-* The channel joined from its open leaves, as colpim_channel and colpim_core join them, with a probe
-* in each break: series voltage injection vt (driver side l), ammeter vm (load side r), shunt ii.
-* A test checks that this wiring stays equal to the core's and the channel's.
+* The channel joined from its open leaves, as colpim_channel, colpim_core and colpim_bias join them,
+* with a probe in each break: series voltage injection vt (driver side l), ammeter vm (load side r),
+* shunt ii. A test checks that this wiring stays equal to the channel's.
 xbias vdd vss ibias vc vocm in_attv ip_atti ip_fdcca in_fdcca ip_fdccb in_fdccb ip_tia in_tia bg_lp bg_rp bo_lp bo_rp colpim_bias_open
-xattv vdd vss vinp vinn g1 g2 vc vxcm in_attv av_lp av_rp colpim_att_v_open
-xatti vdd vss iinp iinn y1 y2 ip_atti colpim_att_i
-xfdcca vdd vss y1 y2 vxcm fa_lp fa_ln og_lp og_ln ip_fdcca in_fdcca fa_rp fa_rn colpim_fdcc_open
-xfdccb vdd vss y1 y2 vxcm fb_lp fb_ln og_ln og_lp ip_fdccb in_fdccb fb_rp fb_rn colpim_fdcc_open
-xtriode fa_lp fa_ln fb_lp fb_ln g1 g2 vss colpim_triode
+xcore vdd vss vinp vinn iinp iinn og_lp og_ln vc in_attv ip_atti ip_fdcca in_fdcca ip_fdccb in_fdccb
++ fa_lp fa_ln fb_lp fb_ln fa_rp fa_rn fb_rp fb_rn av_lp av_rp colpim_core_open
 xtia vdd vss og_lp og_ln outp outn vocm ip_tia in_tia og_rp og_rn oc_lp oc_rp om_rp om_rn om_lp om_ln colpim_tia_open
 cloadp outp vss 1p
 cloadn outn vss 1p
 
-* wire load estimate, as in the core and the channel
-cw_g1 g1 vss 10f
-cw_g2 g2 vss 10f
-cw_y1 y1 vss 15f
-cw_y2 y2 vss 15f
-cw_vxcm vxcm vss 10f
-cw_xap fa_lp vss 10f
-cw_xan fa_ln vss 10f
-cw_xbp fb_lp vss 10f
-cw_xbn fb_ln vss 10f
+* wire load estimate, as in the channel
 cw_zp og_lp vss 20f
 cw_zn og_ln vss 20f
 cw_vc vc vss 20f
@@ -78,110 +66,118 @@ vm_om_n om_jn om_rn dc 0
 ii_om_n 0 om_jn dc 0 ac 0
 
 .control
-* VC generator
-alter vt_bg_p acmag = 1
-ac dec 20 100 10g
-write stab_bias_vc_v.raw v(bg_lp) v(bg_jp) i(vt_bg_p) i(vm_bg_p)
-alter vt_bg_p acmag = 0
-alter ii_bg_p acmag = 1
-ac dec 20 100 10g
-write stab_bias_vc_i.raw v(bg_lp) v(bg_jp) i(vt_bg_p) i(vm_bg_p)
-alter ii_bg_p acmag = 0
+* every loop at zero input, then with +0.2 V on both ports
+foreach state zero full
+  * VC generator
+  alter vt_bg_p acmag = 1
+  ac dec 20 100 10g
+  write stab_bias_vc_{$state}_v.raw v(bg_lp) v(bg_jp) i(vt_bg_p) i(vm_bg_p)
+  alter vt_bg_p acmag = 0
+  alter ii_bg_p acmag = 1
+  ac dec 20 100 10g
+  write stab_bias_vc_{$state}_i.raw v(bg_lp) v(bg_jp) i(vt_bg_p) i(vm_bg_p)
+  alter ii_bg_p acmag = 0
 
-* VOCM generator
-alter vt_bo_p acmag = 1
-ac dec 20 100 10g
-write stab_bias_vocm_v.raw v(bo_lp) v(bo_jp) i(vt_bo_p) i(vm_bo_p)
-alter vt_bo_p acmag = 0
-alter ii_bo_p acmag = 1
-ac dec 20 100 10g
-write stab_bias_vocm_i.raw v(bo_lp) v(bo_jp) i(vt_bo_p) i(vm_bo_p)
-alter ii_bo_p acmag = 0
+  * VOCM generator
+  alter vt_bo_p acmag = 1
+  ac dec 20 100 10g
+  write stab_bias_vocm_{$state}_v.raw v(bo_lp) v(bo_jp) i(vt_bo_p) i(vm_bo_p)
+  alter vt_bo_p acmag = 0
+  alter ii_bo_p acmag = 1
+  ac dec 20 100 10g
+  write stab_bias_vocm_{$state}_i.raw v(bo_lp) v(bo_jp) i(vt_bo_p) i(vm_bo_p)
+  alter ii_bo_p acmag = 0
 
-* fdcc A, differential and common mode
-alter vt_fa_p acmag = 0.5
-alter vt_fa_n acmag = -0.5
-ac dec 20 100 10g
-write stab_fdcc_a_x_dm_v.raw v(fa_lp) v(fa_ln) v(fa_jp) v(fa_jn) i(vt_fa_p) i(vt_fa_n) i(vm_fa_p) i(vm_fa_n)
-alter vt_fa_n acmag = 0.5
-ac dec 20 100 10g
-write stab_fdcc_a_x_cm_v.raw v(fa_lp) v(fa_ln) v(fa_jp) v(fa_jn) i(vt_fa_p) i(vt_fa_n) i(vm_fa_p) i(vm_fa_n)
-alter vt_fa_p acmag = 0
-alter vt_fa_n acmag = 0
-alter ii_fa_p acmag = 0.5
-alter ii_fa_n acmag = -0.5
-ac dec 20 100 10g
-write stab_fdcc_a_x_dm_i.raw v(fa_lp) v(fa_ln) v(fa_jp) v(fa_jn) i(vt_fa_p) i(vt_fa_n) i(vm_fa_p) i(vm_fa_n)
-alter ii_fa_n acmag = 0.5
-ac dec 20 100 10g
-write stab_fdcc_a_x_cm_i.raw v(fa_lp) v(fa_ln) v(fa_jp) v(fa_jn) i(vt_fa_p) i(vt_fa_n) i(vm_fa_p) i(vm_fa_n)
-alter ii_fa_p acmag = 0
-alter ii_fa_n acmag = 0
+  * fdcc A, differential and common mode
+  alter vt_fa_p acmag = 0.5
+  alter vt_fa_n acmag = -0.5
+  ac dec 20 100 10g
+  write stab_fdcc_a_x_dm_{$state}_v.raw v(fa_lp) v(fa_ln) v(fa_jp) v(fa_jn) i(vt_fa_p) i(vt_fa_n) i(vm_fa_p) i(vm_fa_n)
+  alter vt_fa_n acmag = 0.5
+  ac dec 20 100 10g
+  write stab_fdcc_a_x_cm_{$state}_v.raw v(fa_lp) v(fa_ln) v(fa_jp) v(fa_jn) i(vt_fa_p) i(vt_fa_n) i(vm_fa_p) i(vm_fa_n)
+  alter vt_fa_p acmag = 0
+  alter vt_fa_n acmag = 0
+  alter ii_fa_p acmag = 0.5
+  alter ii_fa_n acmag = -0.5
+  ac dec 20 100 10g
+  write stab_fdcc_a_x_dm_{$state}_i.raw v(fa_lp) v(fa_ln) v(fa_jp) v(fa_jn) i(vt_fa_p) i(vt_fa_n) i(vm_fa_p) i(vm_fa_n)
+  alter ii_fa_n acmag = 0.5
+  ac dec 20 100 10g
+  write stab_fdcc_a_x_cm_{$state}_i.raw v(fa_lp) v(fa_ln) v(fa_jp) v(fa_jn) i(vt_fa_p) i(vt_fa_n) i(vm_fa_p) i(vm_fa_n)
+  alter ii_fa_p acmag = 0
+  alter ii_fa_n acmag = 0
 
-* fdcc B, differential and common mode
-alter vt_fb_p acmag = 0.5
-alter vt_fb_n acmag = -0.5
-ac dec 20 100 10g
-write stab_fdcc_b_x_dm_v.raw v(fb_lp) v(fb_ln) v(fb_jp) v(fb_jn) i(vt_fb_p) i(vt_fb_n) i(vm_fb_p) i(vm_fb_n)
-alter vt_fb_n acmag = 0.5
-ac dec 20 100 10g
-write stab_fdcc_b_x_cm_v.raw v(fb_lp) v(fb_ln) v(fb_jp) v(fb_jn) i(vt_fb_p) i(vt_fb_n) i(vm_fb_p) i(vm_fb_n)
-alter vt_fb_p acmag = 0
-alter vt_fb_n acmag = 0
-alter ii_fb_p acmag = 0.5
-alter ii_fb_n acmag = -0.5
-ac dec 20 100 10g
-write stab_fdcc_b_x_dm_i.raw v(fb_lp) v(fb_ln) v(fb_jp) v(fb_jn) i(vt_fb_p) i(vt_fb_n) i(vm_fb_p) i(vm_fb_n)
-alter ii_fb_n acmag = 0.5
-ac dec 20 100 10g
-write stab_fdcc_b_x_cm_i.raw v(fb_lp) v(fb_ln) v(fb_jp) v(fb_jn) i(vt_fb_p) i(vt_fb_n) i(vm_fb_p) i(vm_fb_n)
-alter ii_fb_p acmag = 0
-alter ii_fb_n acmag = 0
+  * fdcc B, differential and common mode
+  alter vt_fb_p acmag = 0.5
+  alter vt_fb_n acmag = -0.5
+  ac dec 20 100 10g
+  write stab_fdcc_b_x_dm_{$state}_v.raw v(fb_lp) v(fb_ln) v(fb_jp) v(fb_jn) i(vt_fb_p) i(vt_fb_n) i(vm_fb_p) i(vm_fb_n)
+  alter vt_fb_n acmag = 0.5
+  ac dec 20 100 10g
+  write stab_fdcc_b_x_cm_{$state}_v.raw v(fb_lp) v(fb_ln) v(fb_jp) v(fb_jn) i(vt_fb_p) i(vt_fb_n) i(vm_fb_p) i(vm_fb_n)
+  alter vt_fb_p acmag = 0
+  alter vt_fb_n acmag = 0
+  alter ii_fb_p acmag = 0.5
+  alter ii_fb_n acmag = -0.5
+  ac dec 20 100 10g
+  write stab_fdcc_b_x_dm_{$state}_i.raw v(fb_lp) v(fb_ln) v(fb_jp) v(fb_jn) i(vt_fb_p) i(vt_fb_n) i(vm_fb_p) i(vm_fb_n)
+  alter ii_fb_n acmag = 0.5
+  ac dec 20 100 10g
+  write stab_fdcc_b_x_cm_{$state}_i.raw v(fb_lp) v(fb_ln) v(fb_jp) v(fb_jn) i(vt_fb_p) i(vt_fb_n) i(vm_fb_p) i(vm_fb_n)
+  alter ii_fb_p acmag = 0
+  alter ii_fb_n acmag = 0
 
-* att_v common mode
-alter vt_av_p acmag = 1
-ac dec 20 100 10g
-write stab_att_v_cm_v.raw v(av_lp) v(av_jp) i(vt_av_p) i(vm_av_p)
-alter vt_av_p acmag = 0
-alter ii_av_p acmag = 1
-ac dec 20 100 10g
-write stab_att_v_cm_i.raw v(av_lp) v(av_jp) i(vt_av_p) i(vm_av_p)
-alter ii_av_p acmag = 0
+  * att_v common mode
+  alter vt_av_p acmag = 1
+  ac dec 20 100 10g
+  write stab_att_v_cm_{$state}_v.raw v(av_lp) v(av_jp) i(vt_av_p) i(vm_av_p)
+  alter vt_av_p acmag = 0
+  alter ii_av_p acmag = 1
+  ac dec 20 100 10g
+  write stab_att_v_cm_{$state}_i.raw v(av_lp) v(av_jp) i(vt_av_p) i(vm_av_p)
+  alter ii_av_p acmag = 0
 
-* OTA differential loop through RF
-alter vt_og_p acmag = 0.5
-alter vt_og_n acmag = -0.5
-ac dec 20 100 10g
-write stab_ota_dm_v.raw v(og_lp) v(og_ln) v(og_jp) v(og_jn) i(vt_og_p) i(vt_og_n) i(vm_og_p) i(vm_og_n)
-alter vt_og_p acmag = 0
-alter vt_og_n acmag = 0
-alter ii_og_p acmag = 0.5
-alter ii_og_n acmag = -0.5
-ac dec 20 100 10g
-write stab_ota_dm_i.raw v(og_lp) v(og_ln) v(og_jp) v(og_jn) i(vt_og_p) i(vt_og_n) i(vm_og_p) i(vm_og_n)
-alter ii_og_p acmag = 0
-alter ii_og_n acmag = 0
+  * OTA differential loop through RF
+  alter vt_og_p acmag = 0.5
+  alter vt_og_n acmag = -0.5
+  ac dec 20 100 10g
+  write stab_ota_dm_{$state}_v.raw v(og_lp) v(og_ln) v(og_jp) v(og_jn) i(vt_og_p) i(vt_og_n) i(vm_og_p) i(vm_og_n)
+  alter vt_og_p acmag = 0
+  alter vt_og_n acmag = 0
+  alter ii_og_p acmag = 0.5
+  alter ii_og_n acmag = -0.5
+  ac dec 20 100 10g
+  write stab_ota_dm_{$state}_i.raw v(og_lp) v(og_ln) v(og_jp) v(og_jn) i(vt_og_p) i(vt_og_n) i(vm_og_p) i(vm_og_n)
+  alter ii_og_p acmag = 0
+  alter ii_og_n acmag = 0
 
-* CMFB
-alter vt_oc_p acmag = 1
-ac dec 20 100 10g
-write stab_cmfb_v.raw v(oc_lp) v(oc_jp) i(vt_oc_p) i(vm_oc_p)
-alter vt_oc_p acmag = 0
-alter ii_oc_p acmag = 1
-ac dec 20 100 10g
-write stab_cmfb_i.raw v(oc_lp) v(oc_jp) i(vt_oc_p) i(vm_oc_p)
-alter ii_oc_p acmag = 0
+  * CMFB
+  alter vt_oc_p acmag = 1
+  ac dec 20 100 10g
+  write stab_cmfb_{$state}_v.raw v(oc_lp) v(oc_jp) i(vt_oc_p) i(vm_oc_p)
+  alter vt_oc_p acmag = 0
+  alter ii_oc_p acmag = 1
+  ac dec 20 100 10g
+  write stab_cmfb_{$state}_i.raw v(oc_lp) v(oc_jp) i(vt_oc_p) i(vm_oc_p)
+  alter ii_oc_p acmag = 0
 
-* Miller loops, differential
-alter vt_om_p acmag = 0.5
-alter vt_om_n acmag = -0.5
-ac dec 20 100 10g
-write stab_miller_dm_v.raw v(om_lp) v(om_ln) v(om_jp) v(om_jn) i(vt_om_p) i(vt_om_n) i(vm_om_p) i(vm_om_n)
-alter vt_om_p acmag = 0
-alter vt_om_n acmag = 0
-alter ii_om_p acmag = 0.5
-alter ii_om_n acmag = -0.5
-ac dec 20 100 10g
-write stab_miller_dm_i.raw v(om_lp) v(om_ln) v(om_jp) v(om_jn) i(vt_om_p) i(vt_om_n) i(vm_om_p) i(vm_om_n)
+  * Miller loops, differential
+  alter vt_om_p acmag = 0.5
+  alter vt_om_n acmag = -0.5
+  ac dec 20 100 10g
+  write stab_miller_dm_{$state}_v.raw v(om_lp) v(om_ln) v(om_jp) v(om_jn) i(vt_om_p) i(vt_om_n) i(vm_om_p) i(vm_om_n)
+  alter vt_om_p acmag = 0
+  alter vt_om_n acmag = 0
+  alter ii_om_p acmag = 0.5
+  alter ii_om_n acmag = -0.5
+  ac dec 20 100 10g
+  write stab_miller_dm_{$state}_i.raw v(om_lp) v(om_ln) v(om_jp) v(om_jn) i(vt_om_p) i(vt_om_n) i(vm_om_p) i(vm_om_n)
+  alter ii_om_p acmag = 0
+  alter ii_om_n acmag = 0
+
+  alter vdv dc = 0.2
+  alter vdi dc = 0.2
+end
 .endc
 .end

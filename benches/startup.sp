@@ -47,10 +47,25 @@ xbefore vdd vss before_ibias before_vinp before_vinn before_iinp before_iinn bef
 cbeforep before_outp vss 1p
 cbeforen before_outn vss 1p
 
+* MG threshold probes: bench copies of MG2 held at the real devices' terminal voltages,
+* because device names inside an extracted core are not kept
+e_with_mg2_g with_mg2_g 0 xwith.xcore.xopen.g2 0 1
+e_with_mg2_d with_mg2_d 0 xwith.xcore.xbp 0 1
+e_with_mg2_s with_mg2_s 0 xwith.xcore.xbn 0 1
+xwith_mg2_probe with_mg2_d with_mg2_g with_mg2_s 0 sg13_lv_nmos w=8u l=8u
+e_after_mg2_g after_mg2_g 0 xafter.xcore.xopen.g2 0 1
+e_after_mg2_d after_mg2_d 0 xafter.xcore.xbp 0 1
+e_after_mg2_s after_mg2_s 0 xafter.xcore.xbn 0 1
+xafter_mg2_probe after_mg2_d after_mg2_g after_mg2_s 0 sg13_lv_nmos w=8u l=8u
+e_before_mg2_g before_mg2_g 0 xbefore.xcore.xopen.g2 0 1
+e_before_mg2_d before_mg2_d 0 xbefore.xcore.xbp 0 1
+e_before_mg2_s before_mg2_s 0 xbefore.xcore.xbn 0 1
+xbefore_mg2_probe before_mg2_d before_mg2_g before_mg2_s 0 sg13_lv_nmos w=8u l=8u
+
 .control
-save with_outp with_outn v(xwith.vc) v(xwith.vocm) v(xwith.xcore.vxcm) v(xwith.xcore.g1) v(xwith.xcore.g2) v(xwith.xcore.xbp) v(xwith.xcore.xbn) @n.xwith.xcore.xtriode.xmg2.nsg13_lv_nmos[vth]
-save after_outp after_outn v(xafter.vc) v(xafter.vocm) v(xafter.xcore.vxcm) v(xafter.xcore.g1) v(xafter.xcore.g2) v(xafter.xcore.xbp) v(xafter.xcore.xbn) @n.xafter.xcore.xtriode.xmg2.nsg13_lv_nmos[vth]
-save before_outp before_outn v(xbefore.vc) v(xbefore.vocm) v(xbefore.xcore.vxcm) v(xbefore.xcore.g1) v(xbefore.xcore.g2) v(xbefore.xcore.xbp) v(xbefore.xcore.xbn) @n.xbefore.xcore.xtriode.xmg2.nsg13_lv_nmos[vth]
+save with_outp with_outn v(xwith.vc) v(xwith.vocm) v(xwith.xcore.xopen.vxcm) v(xwith.xcore.xopen.g1) v(xwith.xcore.xopen.g2) v(xwith.xcore.xbp) v(xwith.xcore.xbn) @n.xwith_mg2_probe.nsg13_lv_nmos[vth]
+save after_outp after_outn v(xafter.vc) v(xafter.vocm) v(xafter.xcore.xopen.vxcm) v(xafter.xcore.xopen.g1) v(xafter.xcore.xopen.g2) v(xafter.xcore.xbp) v(xafter.xcore.xbn) @n.xafter_mg2_probe.nsg13_lv_nmos[vth]
+save before_outp before_outn v(xbefore.vc) v(xbefore.vocm) v(xbefore.xcore.xopen.vxcm) v(xbefore.xcore.xopen.g1) v(xbefore.xcore.xopen.g2) v(xbefore.xcore.xbp) v(xbefore.xcore.xbn) @n.xbefore_mg2_probe.nsg13_lv_nmos[vth]
 * every node starts at 0 V, as it does before the supply ramp
 tran 20n 45u 0 50n uic
 write startup.raw

@@ -53,10 +53,10 @@ def overdrive(plot, windows):
     """Smallest triode overdrive against the higher of its two terminals, over settled windows."""
     time = raw.vector(plot, "time")
     worst = np.inf
-    for gate, plus, minus, device in (("g1", "xap", "xan", "xmg1"), ("g2", "xbp", "xbn", "xmg2")):
-        vth = raw.vector(plot, "v(@n.xdut.xcore.xtriode.%s.nsg13_lv_nmos[vth])" % device)
+    for gate, plus, minus, device in (("g1", "xap", "xan", "mg1"), ("g2", "xbp", "xbn", "mg2")):
+        vth = raw.vector(plot, "v(@n.x%s_probe.nsg13_lv_nmos[vth])" % device)
         high = np.maximum(raw.vector(plot, "v(xdut.xcore.%s)" % plus), raw.vector(plot, "v(xdut.xcore.%s)" % minus))
-        margin = raw.vector(plot, "v(xdut.xcore.%s)" % gate) - high - vth
+        margin = raw.vector(plot, "v(xdut.xcore.xopen.%s)" % gate) - high - vth
         for window in windows:
             worst = min(worst, figures.window_mean(time, margin, *window))
     return worst
@@ -130,6 +130,8 @@ def function(folder):
     for value in output_cm:
         emit("output_cm_v", value)
     emit("mg_overdrive_v", overdrive(plot, [states[name] for name in ("pp", "pm", "mp", "mm")]))
+    margin = raw.vector(plot, "v(@n.xattv_probe.nsg13_lv_nmos[vds])") - raw.vector(plot, "v(@n.xattv_probe.nsg13_lv_nmos[vdss])")
+    emit("att_v_pair_margin_v", figures.window_mean(time, margin, *states["pp"]))
 
 
 def levels(folder):
@@ -137,12 +139,23 @@ def levels(folder):
     time = raw.vector(plot, "time")
     window = (2e-6, 3e-6)
     emit("vc_v", figures.window_mean(time, raw.vector(plot, "v(xdut.vc)"), *window))
-    emit("vxcm_v", figures.window_mean(time, raw.vector(plot, "v(xdut.xcore.vxcm)"), *window))
+    emit("vxcm_v", figures.window_mean(time, raw.vector(plot, "v(xdut.xcore.xopen.vxcm)"), *window))
     emit("vocm_v", figures.window_mean(time, raw.vector(plot, "v(xdut.vocm)"), *window))
     emit("mg_overdrive_v", overdrive(plot, [window]))
 
 
 STARTUP_RUNS = (("with", 5e-6), ("after", 15.01e-6), ("before", 5e-6))
+
+
+def core_product(folder):
+    """Four-quadrant differential Z current of the core into the TIA, positive for the right sign."""
+    plot = single_plot(folder, "core_product.raw")
+    time = raw.vector(plot, "time")
+    current = 0.5 * (raw.vector(plot, "i(vzp)") - raw.vector(plot, "i(vzn)"))
+    states = {"pp": (4.4e-6, 4.9e-6), "pm": (6.4e-6, 6.9e-6), "mp": (8.4e-6, 8.9e-6), "mm": (10.4e-6, 10.9e-6)}
+    level = {name: figures.window_mean(time, current, *window) for name, window in states.items()}
+    gain = figures.product_gain(level["pp"], level["pm"], level["mp"], level["mm"], FULL_SCALE_INPUT)
+    emit("z_full_scale_ua", gain * FULL_SCALE_INPUT ** 2 * 1e6)
 
 
 def startup(folder):
@@ -153,18 +166,18 @@ def startup(folder):
         final = float(out[-1])
         nodes = {
             "vc": raw.vector(plot, "v(x%s.vc)" % prefix),
-            "vxcm": raw.vector(plot, "v(x%s.xcore.vxcm)" % prefix),
+            "vxcm": raw.vector(plot, "v(x%s.xcore.xopen.vxcm)" % prefix),
             "vocm": raw.vector(plot, "v(x%s.vocm)" % prefix),
-            "att_v_cm": 0.5 * (raw.vector(plot, "v(x%s.xcore.g1)" % prefix) + raw.vector(plot, "v(x%s.xcore.g2)" % prefix)),
+            "att_v_cm": 0.5 * (raw.vector(plot, "v(x%s.xcore.xopen.g1)" % prefix) + raw.vector(plot, "v(x%s.xcore.xopen.g2)" % prefix)),
             "output_cm": 0.5 * (raw.vector(plot, "v(%s_outp)" % prefix) + raw.vector(plot, "v(%s_outn)" % prefix)),
         }
         faults = [name for name, wave in nodes.items() if not WINDOWS[name][0] <= wave[-1] <= WINDOWS[name][1]]
         gain = final / FULL_SCALE_INPUT ** 2
         if not GAIN_WINDOW[0] <= gain <= GAIN_WINDOW[1]:
             faults.append("gain %.3g" % gain)
-        vth = raw.vector(plot, "v(@n.x%s.xcore.xtriode.xmg2.nsg13_lv_nmos[vth])" % prefix)
+        vth = raw.vector(plot, "v(@n.x%s_mg2_probe.nsg13_lv_nmos[vth])" % prefix)
         high = np.maximum(raw.vector(plot, "v(x%s.xcore.xbp)" % prefix), raw.vector(plot, "v(x%s.xcore.xbn)" % prefix))
-        drive = raw.vector(plot, "v(x%s.xcore.g2)" % prefix)[-1] - high[-1] - vth[-1]
+        drive = raw.vector(plot, "v(x%s.xcore.xopen.g2)" % prefix)[-1] - high[-1] - vth[-1]
         if drive < MIN_OVERDRIVE:
             faults.append("overdrive %.3g V" % drive)
         try:
@@ -187,6 +200,7 @@ BENCHES = {
     "function": function,
     "startup": startup,
     "levels": levels,
+    "core_product": core_product,
 }
 
 

@@ -38,9 +38,13 @@ def combine(plot, kind, prefix, mode):
     return plus - minus if mode == "dm" else plus + minus
 
 
-def loop_gain(folder, name, prefix, mode):
-    voltage = raw.read(os.path.join(folder, "stab_%s_v.raw" % name))
-    current = raw.read(os.path.join(folder, "stab_%s_i.raw" % name))
+# input states, each run through every loop
+STATES = ("zero", "full")
+
+
+def loop_gain(folder, name, prefix, mode, state):
+    voltage = raw.read(os.path.join(folder, "stab_%s_%s_v.raw" % (name, state)))
+    current = raw.read(os.path.join(folder, "stab_%s_%s_i.raw" % (name, state)))
     if len(voltage) != 1 or len(current) != 1:
         raise MeasureError("stability raw files hold one plot each")
     voltage, current = voltage[0], current[0]
@@ -58,9 +62,11 @@ INNER_POSITIVE = {"cmfb"}
 
 
 def run(folder):
-    for name, prefix, mode in LOOPS:
-        frequency, gain = loop_gain(folder, name, prefix, mode)
-        margin, crossover = figures.phase_margin(frequency, gain, inner_positive=name in INNER_POSITIVE)
-        print("# %s: %.1f deg at %.3g MHz, %.1f dB at %.3g Hz" % (
-            name, margin, crossover / 1e6, 20 * np.log10(abs(gain[0])), frequency[0]))
-        print("phase_margin_deg = %.4g" % margin)
+    for state in STATES:
+        for name, prefix, mode in LOOPS:
+            frequency, gain = loop_gain(folder, name, prefix, mode, state)
+            margin, crossover = figures.phase_margin(
+                frequency, gain, inner_positive=name in INNER_POSITIVE)
+            print("# %s at %s input: %.1f deg at %.3g MHz, %.1f dB at %.3g Hz" % (
+                name, state, margin, crossover / 1e6, 20 * np.log10(abs(gain[0])), frequency[0]))
+            print("phase_margin_deg = %.4g" % margin)

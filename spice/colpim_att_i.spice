@@ -16,6 +16,4 @@ xr_source srcp srcn vss rsil w=0.5u l=3628u b=0 $ 50 kohm, gain 0.125 with RL an
 xr_loadp outp vss vss rsil w=0.5u l=291u b=0 $ 4 kohm, largest that keeps the Y-node pole up
 xr_loadn outn vss vss rsil w=0.5u l=291u b=0 $ 4 kohm, largest that keeps the Y-node pole up
 
-cw_outp outp vss 20f $ wire load estimate
-cw_outn outn vss 20f $ wire load estimate
 .ends colpim_att_i

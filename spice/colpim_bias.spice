@@ -17,40 +17,58 @@ xmp_fdccbc in_fdccb vcasp pfdccb vdd sg13_lv_pmos w=8u l=1u ng=2 $ cascode unit
 xmp_tia ptia ibias vdd vdd sg13_lv_pmos w=8u l=4u ng=2 $ two unit fingers of the reference
 xmp_tiac in_tia vcasp ptia vdd sg13_lv_pmos w=8u l=1u ng=2 $ cascode unit
 
-* NMOS reference, fed from a cascoded 2 uA copy
-xmp_nref pnref ibias vdd vdd sg13_lv_pmos w=8u l=4u ng=2 $ two unit fingers of the reference
-xmp_nrefc nref vcasp pnref vdd sg13_lv_pmos w=8u l=1u ng=2 $ cascode unit
-xmn_ref nsrc nref vss vss sg13_lv_nmos w=4u l=6u ng=2 $ 1 uA a finger at about 0.12 V overdrive
-xmn_refc nref vcasn nsrc vss sg13_lv_nmos w=4u l=1u ng=2 $ low overdrive, sets only the drain of xmn_ref
+* NMOS reference, fed from a cascoded 1 uA copy
+xmp_nref pnref ibias vdd vdd sg13_lv_pmos w=4u l=4u $ one unit of the reference
+xmp_nrefc nref vcasp pnref vdd sg13_lv_pmos w=4u l=1u $ cascode unit
+xmn_ref nsrc nref vss vss sg13_lv_nmos w=2u l=6u $ one 2 um finger at 1 uA, about 0.12 V overdrive
+xmn_refc nref vcasn nsrc vss sg13_lv_nmos w=2u l=1u $ low overdrive, sets only the drain of xmn_ref
 
 * sunk outputs, 2 uA each
-xmn_atti natti nref vss vss sg13_lv_nmos w=4u l=6u ng=2 $ copy of the NMOS reference
+xmn_atti natti nref vss vss sg13_lv_nmos w=4u l=6u ng=2 $ two fingers of the NMOS reference
 xmn_attic ip_atti vcasn natti vss sg13_lv_nmos w=4u l=1u ng=2 $ cascode copy
-xmn_fdcca nfdcca nref vss vss sg13_lv_nmos w=4u l=6u ng=2 $ copy of the NMOS reference
+xmn_fdcca nfdcca nref vss vss sg13_lv_nmos w=4u l=6u ng=2 $ two fingers of the NMOS reference
 xmn_fdccac ip_fdcca vcasn nfdcca vss sg13_lv_nmos w=4u l=1u ng=2 $ cascode copy
-xmn_fdccb nfdccb nref vss vss sg13_lv_nmos w=4u l=6u ng=2 $ copy of the NMOS reference
+xmn_fdccb nfdccb nref vss vss sg13_lv_nmos w=4u l=6u ng=2 $ two fingers of the NMOS reference
 xmn_fdccbc ip_fdccb vcasn nfdccb vss sg13_lv_nmos w=4u l=1u ng=2 $ cascode copy
-xmn_tia ntia nref vss vss sg13_lv_nmos w=4u l=6u ng=2 $ copy of the NMOS reference
+xmn_tia ntia nref vss vss sg13_lv_nmos w=4u l=6u ng=2 $ two fingers of the NMOS reference
 xmn_tiac ip_tia vcasn ntia vss sg13_lv_nmos w=4u l=1u ng=2 $ cascode copy
 
 * cascode gate biases
 * These branches hang from ibias without cascodes, so no state with every cascode off can hold.
-xmp_casn vcasn ibias vdd vdd sg13_lv_pmos w=4u l=4u $ one unit, accuracy not needed
-xmn_casn vcasn vcasn vss vss sg13_lv_nmos w=1u l=24u $ weak diode, about 0.25 V across xmn_ref
-xmn_casp vcasp vcasn vss vss sg13_lv_nmos w=1u l=24u $ copy of the vcasn diode
-xmp_casp vcasp vcasp vdd vdd sg13_lv_pmos w=1u l=6u $ weak diode, about 0.25 V across xmp_ref
+xmp_casn vcasn ibias vdd vdd sg13_lv_pmos w=2u l=4u $ half a unit, accuracy not needed
+xmn_casn vcasn vcasn vss vss sg13_lv_nmos w=1u l=48u $ weak diode, about 0.25 V across xmn_ref
+xmn_casp vcasp vcasn vss vss sg13_lv_nmos w=1u l=48u $ copy of the vcasn diode
+xmp_casp vcasp vcasp vdd vdd sg13_lv_pmos w=1u l=12u $ weak diode, about 0.25 V across xmp_ref
 
 * VC generator
-* xmn_gen runs near its zero-TC current, and the rsil string multiplies its VGS by 2.33 to vc,
-* so only resistor ratios enter. The cap across the upper string cancels the pole of the gate.
-xmp_gen pgen ibias vdd vdd sg13_lv_pmos w=28u l=4u ng=7 $ 7 uA, 5 into xmn_gen and 2 into the string
-xmp_genc vc vcasp pgen vdd sg13_lv_pmos w=28u l=1u ng=7 $ cascode unit
-xmn_gen vc gate vss vss sg13_lv_nmos w=14u l=20u $ just below its zero-TC current, long L for small corner spread
-xr_top vc vc_mid vss rsil w=0.5u l=7286u b=0 $ 100 kohm, string current about 2 uA
-xr_mid vc_mid tap vss rsil w=0.5u l=9326u b=0 $ 128 kohm
-xr_bot tap vss vss rsil w=0.5u l=12531u b=0 $ 172 kohm, vc = 2.33 VGS
-xc_lead vc tap cap_cmim w=36u l=36u $ about 2 pF against the gate capacitance of xmn_gen
-xc_vc vc vss cap_cmim w=36u l=36u $ supply ripple filter
+* vc = 3.22 V(tap) - 1.2 V(vc_narrow). The narrow fingers move further with process than the wide
+* shunt, so the weights leave vc about 0.4 of MG's threshold shift, from 0.73 V at ff_hot to
+* 0.80 V at ss_cold. The sink on the narrow branch offsets the rsil spread of the string current.
+xmp_gen pgen ibias vdd vdd sg13_lv_pmos w=12u l=4u ng=3 $ 3 uA into the shunt and the string
+xmp_genc vc vcasp pgen vdd sg13_lv_pmos w=12u l=1u ng=3 $ cascode unit
+xmn_gen vc gate vss vss sg13_lv_nmos w=5u l=10u $ shunt at about 2.3 uA
+xr_top1 vc vc_t1 vss rsil w=0.5u l=12022u b=0
+xr_top2 vc_t1 vc_t2 vss rsil w=0.5u l=12022u b=0
+xr_top3 vc_t2 vc_t3 vss rsil w=0.5u l=12022u b=0
+xr_top4 vc_t3 tap vss rsil w=0.5u l=12022u b=0 $ 660 kohm in four
+xr_bot1 tap vc_b1 vss rsil w=0.5u l=11840u b=0
+xr_bot2 vc_b1 vc_b2 vss rsil w=0.5u l=11840u b=0
+xr_bot3 vc_b2 vc_b3 vss rsil w=0.5u l=11840u b=0
+xr_bot4 vc_b3 vss vss rsil w=0.5u l=11840u b=0 $ 650 kohm in four
+xr_link1 tap vc_l1 vss rsil w=0.5u l=10018u b=0
+xr_link2 vc_l1 vc_l2 vss rsil w=0.5u l=10018u b=0
+xr_link3 vc_l2 vc_l3 vss rsil w=0.5u l=10018u b=0
+xr_link4 vc_l3 vc_narrow vss rsil w=0.5u l=10018u b=0 $ 550 kohm in four, sets the weight of the narrow branch
+xmp_genn pgenn ibias vdd vdd sg13_lv_pmos w=4u l=4u $ one unit
+xmp_gennc vc_narrow vcasp pgenn vdd sg13_lv_pmos w=4u l=1u $ cascode unit
+xmn_genn vc_narrow vc_narrow vss vss sg13_lv_nmos w=1.2u l=2u ng=8 $ 0.15 um fingers, eight of them for matching
+xr_sink1 vc_narrow vc_s1 vss rsil w=0.5u l=10364u b=0
+xr_sink2 vc_s1 vc_s2 vss rsil w=0.5u l=10364u b=0
+xr_sink3 vc_s2 vc_s3 vss rsil w=0.5u l=10364u b=0
+xr_sink4 vc_s3 vss vss rsil w=0.5u l=10364u b=0 $ 569 kohm in four, takes about 0.5 uA
+xc_lead vc tap cap_cmim w=20u l=20u $ about 0.6 pF against the gate capacitance of xmn_gen
+xc_vc1 vc vss cap_cmim w=30u l=30u $ supply ripple filter
+xc_vc2 vc vss cap_cmim w=30u l=30u $ supply ripple filter
 cw_vc vc vss 50f $ wire load estimate
 
 * VOCM generator

@@ -1,25 +1,5 @@
-* colpim multiplier core
+* colpim multiplier core, the product cell: the open leaf with each break joined
 .subckt colpim_core vdd vss vinp vinn iinp iinn zp zn vc in_attv ip_atti ip_fdcca in_fdcca ip_fdccb in_fdccb
-
-* attenuators
-xattv vdd vss vinp vinn g1 g2 vc vxcm in_attv colpim_att_v
-xatti vdd vss iinp iinn y1 y2 ip_atti colpim_att_i
-
-* conveyors: B's Z crossed onto A's, so the TIA takes I_MG1 - I_MG2 and both X outputs carry alike loads
-xfdcca vdd vss y1 y2 vxcm xap xan zp zn ip_fdcca in_fdcca colpim_fdcc
-xfdccb vdd vss y1 y2 vxcm xbp xbn zn zp ip_fdccb in_fdccb colpim_fdcc
-
-* triode pair
-xtriode xap xan xbp xbn g1 g2 vss colpim_triode
-
-* wire load estimate
-cw_g1 g1 vss 10f
-cw_g2 g2 vss 10f
-cw_y1 y1 vss 15f
-cw_y2 y2 vss 15f
-cw_vxcm vxcm vss 10f
-cw_xap xap vss 10f
-cw_xan xan vss 10f
-cw_xbp xbp vss 10f
-cw_xbn xbn vss 10f
+xopen vdd vss vinp vinn iinp iinn zp zn vc in_attv ip_atti ip_fdcca in_fdcca ip_fdccb in_fdccb
++ xap xan xbp xbn xap xan xbp xbn cm cm colpim_core_open
 .ends colpim_core

@@ -15,10 +15,10 @@ xm_vcn_bias vcn ip vdd vdd sg13_lv_pmos w=2u l=1u $ 1 uA
 * class-AB bias stacks
 xm_stackp1 stackp stackp vdd vdd sg13_lv_pmos w=2u l=0.3u $ output PMOS replica
 xm_stackp2 vabp vabp stackp vdd sg13_lv_pmos w=2u l=0.5u $ replica of xm_flpp
-xm_stackp_bias vabp in vss vss sg13_lv_nmos w=2u l=2u $ 2 uA
+xm_stackp_bias vabp in vss vss sg13_lv_nmos w=1.55u l=2u $ about 1.5 uA, sets the output idle current
 xm_stackn1 stackn stackn vss vss sg13_lv_nmos w=1.5u l=0.4u $ output NMOS replica
 xm_stackn2 vabn vabn stackn vss sg13_lv_nmos w=1u l=0.5u $ replica of xm_flnp
-xm_stackn_bias vabn ip vdd vdd sg13_lv_pmos w=4u l=1u $ 2 uA
+xm_stackn_bias vabn ip vdd vdd sg13_lv_pmos w=3.1u l=1u $ about 1.5 uA, matches xm_stackp_bias
 
 * input pair and tail
 xm_tail tail in vss vss sg13_lv_nmos w=8u l=2u ng=4 $ 8 uA
@@ -50,7 +50,7 @@ xm_botn botn in vss vss sg13_lv_nmos w=4u l=2u ng=2 $ matches xm_botp
 * class-AB output
 * Short L keeps the gate capacitance on fp/fn small, which sets the Miller loop's second pole.
 * Below 0.3 um the threshold rises and the quiescent current collapses at ss_cold, 1.09 V.
-xm_outpp outp fp vdd vdd sg13_lv_pmos w=16u l=0.3u ng=8 $ 8 x stack, 21 uA quiescent
+xm_outpp outp fp vdd vdd sg13_lv_pmos w=16u l=0.3u ng=8 $ 8 x stack, 14 uA quiescent
 xm_outnp outp sinkp vss vss sg13_lv_nmos w=12u l=0.4u ng=4 $ 8 x stack
 xm_outpn outn fn vdd vdd sg13_lv_pmos w=16u l=0.3u ng=8 $ matches xm_outpp
 xm_outnn outn sinkn vss vss sg13_lv_nmos w=12u l=0.4u ng=4 $ matches xm_outnp
@@ -59,9 +59,9 @@ xm_outnn outn sinkn vss vss sg13_lv_nmos w=12u l=0.4u ng=4 $ matches xm_outnp
 * The nulling resistor is well above 1/gm of the output stage on purpose. Its left-half-plane
 * zero buys phase at the cold corners; a longer one costs Miller loop margin at ss_hot.
 xr_zp outp zp vss rsil w=0.5u l=1100u b=0 $ 14.8 kohm
-xc_cp cp zp cap_cmim w=15.2u l=15.2u $ 0.35 pF
+xc_cp cp zp cap_cmim w=20.5u l=20.5u $ 0.63 pF, holds the OTA loop near 60 degrees at ff_cold with the lower idle current
 xr_zn outn zn vss rsil w=0.5u l=1100u b=0 $ matches xr_zp
-xc_cn cn zn cap_cmim w=15.2u l=15.2u $ matches xc_cp
+xc_cn cn zn cap_cmim w=20.5u l=20.5u $ matches xc_cp
 
 * feedback network
 xr_fp1 inp rfp vss rsil w=0.5u l=2879u b=0 $ RF, two halves of 38.8 kohm
@@ -72,13 +72,16 @@ xr_fn2 rfn outp vss rsil w=0.5u l=2879u b=0
 xc_fn inn outp cap_cmim w=11.5u l=11.5u $ matches xc_fp
 
 * common-mode feedback
-* The sense resistors are 20 kohm, not larger. rsil carries about 0.05 fF of substrate
-* capacitance per square, and a larger resistor put a pole at cms inside the CMFB loop.
-xr_sp outp cms vss rsil w=0.5u l=1483u b=0 $ 20 kohm
-xr_sn outn cms vss rsil w=0.5u l=1483u b=0 $ matches xr_sp
+* Each sense resistor has a cap_cmim across it. The caps keep cms at the output common mode well
+* above the pole that the rsil substrate capacitance (about 0.05 fF a square) puts at cms, so the
+* resistors can be 40 kohm and draw only 6 uA a side at ss_cold full swing.
+xr_sp outp cms vss rsil w=0.5u l=2950u b=0 $ 40 kohm
+xc_sp outp cms cap_cmim w=10u l=10u $ 0.15 pF
+xr_sn outn cms vss rsil w=0.5u l=2950u b=0 $ matches xr_sp
+xc_sn outn cms cap_cmim w=10u l=10u $ matches xc_sp
 xm_cmtail cmtail in vss vss sg13_lv_nmos w=2u l=2u $ 2 uA
-xm_cmsense cmo cms cmtail vss sg13_lv_nmos w=1u l=6u $ long L keeps the CMFB gain and crossover low
-xm_cmref cmdump vocm cmtail vss sg13_lv_nmos w=1u l=6u $ matches xm_cmsense
+xm_cmsense cmo cms cmtail vss sg13_lv_nmos w=2u l=6u $ long L keeps the CMFB crossover near 4 MHz at 21 dB of loop gain
+xm_cmref cmdump vocm cmtail vss sg13_lv_nmos w=2u l=6u $ matches xm_cmsense
 xm_cmload cmo cmo vdd vdd sg13_lv_pmos w=1u l=0.5u $ 1:3 into xm_cmfp and xm_cmfn
 xm_cmdump cmdump cmdump vdd vdd sg13_lv_pmos w=1u l=0.5u $ keeps the pair symmetric
 

@@ -30,10 +30,12 @@ def write_function(path, gain, output_cm=0.6, swap=False, overdrive=0.2):
     outp, outn = staircase(time, gain, output_cm, swap)
     vectors = {"time": time, "v(outp)": outp, "v(outn)": outn}
     for index, (plus, minus) in enumerate((("xap", "xan"), ("xbp", "xbn")), start=1):
-        vectors["v(xdut.xcore.g%d)" % index] = np.full_like(time, 0.8)
+        vectors["v(xdut.xcore.xopen.g%d)" % index] = np.full_like(time, 0.8)
         vectors["v(xdut.xcore.%s)" % plus] = np.full_like(time, 0.31)
         vectors["v(xdut.xcore.%s)" % minus] = np.full_like(time, 0.29)
-        vectors["v(@n.xdut.xcore.xtriode.xmg%d.nsg13_lv_nmos[vth])" % index] = np.full_like(time, 0.8 - 0.31 - overdrive)
+        vectors["v(@n.xmg%d_probe.nsg13_lv_nmos[vth])" % index] = np.full_like(time, 0.8 - 0.31 - overdrive)
+    vectors["v(@n.xattv_probe.nsg13_lv_nmos[vds])"] = np.full_like(time, 0.25)
+    vectors["v(@n.xattv_probe.nsg13_lv_nmos[vdss])"] = np.full_like(time, 0.17)
     rawfile.write(path / "function.raw", vectors)
 
 
@@ -44,6 +46,7 @@ def test_function_bench_gives_the_gain(tmp_path, capsys):
     assert values["product_gain"] == [pytest.approx(7.5, rel=1e-3)]
     assert values["output_cm_v"] == [pytest.approx(0.6), pytest.approx(0.6)]
     assert values["mg_overdrive_v"] == [pytest.approx(0.2)]
+    assert values["att_v_pair_margin_v"] == [pytest.approx(0.08)]
 
 
 def test_function_bench_catches_a_swapped_port(tmp_path, capsys):
@@ -104,7 +107,7 @@ def test_offset_keeps_its_sign(tmp_path, capsys):
     assert figures_printed(capsys)["offset_pct"] == [pytest.approx(-5.0, rel=1e-3)]
 
 
-def write_loop(path, name, prefix, mode, loop):
+def write_loop(path, name, prefix, mode, loop, state):
     # a driver of gain a and output resistance r into a load z, seen through both injections
     frequency = np.logspace(2, 10, 161)
     z, r = 1e4, 1e3
@@ -129,26 +132,69 @@ def write_loop(path, name, prefix, mode, loop):
             vectors["v(%s_j%s)" % (prefix, line)] = sign * scale * load
             vectors["i(vt_%s_%s)" % (prefix, line)] = sign * scale * i_driver
             vectors["i(vm_%s_%s)" % (prefix, line)] = sign * scale * i_load
-        rawfile.write(path / ("stab_%s_%s.raw" % (name, run)), vectors, plotname="AC Analysis")
+        rawfile.write(path / ("stab_%s_%s_%s.raw" % (name, state, run)), vectors, plotname="AC Analysis")
 
 
-def test_stability_gives_each_loop_its_margin(tmp_path, capsys):
+def two_pole(second):
     def loop(frequency):
         s = 1j * frequency
-        return 1000 / ((1 + s / 10e3) * (1 + s / 20e6))
+        return 1000 / ((1 + s / 10e3) * (1 + s / second))
+    return loop
+
+
+def test_stability_gives_each_loop_its_margin_in_each_state(tmp_path, capsys):
+    # the full-scale state moves the second pole down, so a swap of the states shows
     for name, prefix, mode in stability.LOOPS:
-        write_loop(tmp_path, name, prefix, mode, loop)
+        write_loop(tmp_path, name, prefix, mode, two_pole(20e6), "zero")
+        write_loop(tmp_path, name, prefix, mode, two_pole(10e6), "full")
     assert cli.main(["", "stability", str(tmp_path)]) == 0
     margins = figures_printed(capsys)["phase_margin_deg"]
-    assert len(margins) == len(stability.LOOPS)
-    # the two-pole loop crosses near 9.0 MHz with about 65.5 degrees left
-    for margin in margins:
+    count = len(stability.LOOPS)
+    assert len(margins) == 2 * count
+    # 20 MHz: crossing near 9.0 MHz with 65.5 degrees left; 10 MHz: near 7.9 MHz with 51.9
+    for margin in margins[:count]:
         assert margin == pytest.approx(65.5, abs=1.0)
+    for margin in margins[count:]:
+        assert margin == pytest.approx(51.9, abs=1.0)
 
 
 def test_stability_fails_when_a_loop_file_is_missing(tmp_path, capsys):
     assert cli.main(["", "stability", str(tmp_path)]) == 1
 
 
+def test_stability_fails_without_the_full_scale_state(tmp_path, capsys):
+    for name, prefix, mode in stability.LOOPS:
+        write_loop(tmp_path, name, prefix, mode, two_pole(20e6), "zero")
+    assert cli.main(["", "stability", str(tmp_path)]) == 1
+
+
 def test_unknown_bench_is_refused(capsys):
     assert cli.main(["", "noise", "."]) == 2
+
+
+def write_core_product(path, full_scale_ua, swap=False):
+    time = np.linspace(0, 11e-6, 2201)
+    dv = np.select([time < 3e-6, time < 7e-6], [0.0, 0.2], -0.2)
+    di = np.select([time < 3e-6, time < 5e-6, time < 7e-6, time < 9e-6], [0.0, 0.2, -0.2, 0.2], -0.2)
+    current = 0.4e-6 + full_scale_ua * 1e-6 * (dv / 0.2) * (di / 0.2) * (-1 if swap else 1)
+    # 1 uA of common current on both lines, which the differential reading must drop
+    vectors = {"time": time, "i(vzp)": 1e-6 + current, "i(vzn)": 1e-6 - current}
+    rawfile.write(path / "core_product.raw", vectors)
+
+
+def test_core_product_gives_the_full_scale_current(tmp_path, capsys):
+    write_core_product(tmp_path, 2.1)
+    assert cli.main(["", "core_product", str(tmp_path)]) == 0
+    assert figures_printed(capsys)["z_full_scale_ua"] == [pytest.approx(2.1, rel=1e-3)]
+
+
+def test_core_product_catches_a_swapped_port(tmp_path, capsys):
+    write_core_product(tmp_path, 2.1, swap=True)
+    assert cli.main(["", "core_product", str(tmp_path)]) == 0
+    assert figures_printed(capsys)["z_full_scale_ua"] == [pytest.approx(-2.1, rel=1e-3)]
+
+
+def test_core_product_fails_on_a_missing_current(tmp_path, capsys):
+    time = np.linspace(0, 11e-6, 2201)
+    rawfile.write(tmp_path / "core_product.raw", {"time": time, "i(vzp)": np.zeros_like(time)})
+    assert cli.main(["", "core_product", str(tmp_path)]) == 1

@@ -1,4 +1,4 @@
-"""The stability bench must wire the open leaves exactly as the core and the channel wire the blocks."""
+"""The stability bench must wire the open leaves exactly as the channel wires its blocks."""
 
 import os
 
@@ -70,13 +70,7 @@ def partition(slots, nets):
 def channel_slots(subckts):
     slots = []
     for name, nets, cell in calls(subckts["colpim_channel"]["instances"]):
-        if cell != "colpim_core":
-            slots += [((name, index), net) for index, net in enumerate(nets)]
-            continue
-        ports = dict(zip(subckts["colpim_core"]["ports"], nets))
-        for inner, inner_nets, _ in calls(subckts["colpim_core"]["instances"]):
-            mapped = [ports.get(net, "core." + net) for net in inner_nets]
-            slots += [((inner, index), net) for index, net in enumerate(mapped)]
+        slots += [((name, index), net) for index, net in enumerate(nets)]
     return slots, Nets()
 
 
@@ -116,8 +110,8 @@ def test_a_miswired_bench_is_caught():
     _, bench = parse([os.path.join(ROOT, "benches", "stability.sp")])
     channel, channel_nets = channel_slots(subckts)
     for words in bench:
-        if words[0] == "xfdccb":
-            # B's Z outputs on A's X terminals, the wiring the core once had
-            words[8:10] = ["fa_lp", "fa_ln"]
+        if words[0] == "xcore":
+            # the core's Z outputs crossed onto the wrong TIA inputs
+            words[7:9] = words[8], words[7]
     probed, bench_nets = bench_slots(subckts, bench)
     assert partition(channel, channel_nets) != partition(probed, bench_nets)
