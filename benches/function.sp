@@ -22,7 +22,11 @@ xmg2_probe mg2_d mg2_g mg2_s 0 sg13_lv_nmos w=8u l=8u
 * att_v input device at +0.2 V: a bench copy of xmn_inp, whose gate sits at 0.95 V and drain at VC - 50 mV
 e_attv_g attv_g 0 vinp 0 1
 e_attv_d attv_d 0 xdut.xcore.xopen.g2 0 1
-e_attv_s attv_s 0 xdut.xcore.xopen.xattv.srcp 0 1
+* The source node is xattv.srcp in the schematic and xattv_srcp in the extracted leaf. The name
+* that does not exist becomes a free node, which its 1 Tohm holds at 0 V, so the sum reads either.
+r_attv_schematic xdut.xcore.xopen.xattv.srcp 0 1t
+r_attv_extracted xdut.xcore.xopen.xattv_srcp 0 1t
+e_attv_s attv_s 0 vol='v(xdut.xcore.xopen.xattv.srcp) + v(xdut.xcore.xopen.xattv_srcp)'
 xattv_probe attv_d attv_g attv_s 0 sg13_lv_nmos w=3u l=9u ng=3
 
 .control

@@ -20,6 +20,12 @@ cw_zn og_ln vss 20f
 cw_vc vc vss 20f
 cw_vocm vocm vss 20f
 
+* Starting guesses for the operating point, which every ac analysis solves again. Without them the
+* extracted core needs source stepping, about 90 s a run.
+.nodeset v(vc)=0.77 v(vocm)=0.6 v(outp)=0.6 v(outn)=0.6 v(og_lp)=0.6 v(og_ln)=0.6
++ v(fa_lp)=0.31 v(fa_ln)=0.31 v(fb_lp)=0.31 v(fb_ln)=0.31 v(xcore.vxcm)=0.31
++ v(xcore.g1)=0.77 v(xcore.g2)=0.77 v(xcore.y1)=0.08 v(xcore.y2)=0.08
+
 * probes: VC and VOCM generators, FDCC A X, FDCC B X, att_v CM, OTA input, CMFB, Miller
 vt_bg_p bg_jp bg_lp dc 0 ac 0
 vm_bg_p bg_jp bg_rp dc 0

@@ -119,8 +119,8 @@ def tian_loop_gain(voltage_ratio, current_ratio):
 def phase_margin(frequency, loop_gain, inner_positive=False):
     """Phase margin at the last unity crossing, with the crossover frequency.
 
-    The phase is unwrapped from the band of largest gain, where a negative-feedback loop sits near
-    0 degrees. With inner_positive, the break is known to open the loop across an inner positive
+    The phase is unwrapped from the band of largest gain, where a negative-feedback loop sits within
+    120 degrees of 0 (a loop whose dominant pole lies below the sweep starts near -90 degrees). With inner_positive, the break is known to open the loop across an inner positive
     loop, so the opened circuit has a right-half-plane pole and the return ratio starts above one at
     180 degrees; such a loop is judged by its distance from -1 at crossover. Return ratios alone
     cannot tell that case from plain positive feedback, so the caller must state it."""
@@ -139,7 +139,7 @@ def phase_margin(frequency, loop_gain, inner_positive=False):
     crossover = float(frequency[low] * (frequency[high] / frequency[low]) ** weight)
     peak = int(np.argmax(magnitude))
     phase = np.unwrap(np.angle(loop_gain))
-    if np.real(loop_gain[peak]) > 0:
+    if np.cos(np.angle(loop_gain[peak])) > -0.5:
         phase -= 2 * np.pi * np.round(phase[peak] / (2 * np.pi))
         at_crossing = phase[low] + weight * (phase[high] - phase[low])
         return float(180.0 + np.degrees(at_crossing)), crossover

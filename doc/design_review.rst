@@ -115,15 +115,58 @@ it; every bench runs at the five locked corners in ``signoff run signoff/colpim.
      - At ss_hot VC is 0.87 V and MG's VT 0.22 V, so VXCM (0.359 V) and the zero-input overdrive
        (0.278 V) cannot both lie in their windows, and start-up prints 1000 there.
      - blocks startup and vxcm_window at ss_hot
-     - Open: VC must come down by about 10 mV at ss_hot, or the X common mode's 9 mV systematic
-       offset must go.
-     - ``levels`` and ``startup`` at ss_hot; listed in signoff/pending
+     - The VC generator was refitted (0.729 to 0.799 V over the corners) and the VXCM replica takes
+       MG's 8 um length; VXCM now lies at 0.279 to 0.338 V and start-up settles at every corner.
+     - rows vxcm_window (``levels``) and startup at every corner; ``make crossings``
    * - C6
      - Feedthrough reads 10.85 %FS at mean + 3 sigma, mostly from att_v's output offset (sigma about
        3.5 %FS) and now from all four Z copies.
      - blocks feedthrough
-     - Open: att_v offset and the Z copy error of C3.
-     - ``feedthrough`` over 30 samples; listed in signoff/pending
+     - att_v's pair and sources were enlarged and MG went to 8u/8u (D1); the row reads 8.3 %FS.
+     - row feedthrough (``feedthrough`` over 30 samples)
+
+   * - D1
+     - With VG1 = VG2 the TIA takes beta (VT2 - VT1) vx, so each mV of MG threshold mismatch is 1 %FS
+       of current-port feedthrough; at 4u/4u its sigma is 1.38 mV, and with att_v's 8u/0.13u pair
+       the current port reached 11.3 %FS at mean + 3 sigma.
+     - high, feedthrough
+     - MG at 8u/8u (W/L = 1, sigma about 0.7 mV). att_v's pair goes to 3u/9u in 1 um fingers, its PMOS
+       sources to 720 um2, for an att_v output offset sigma of 0.67 mV. Feedthrough now reads 8.3 %FS.
+     - row feedthrough (``feedthrough`` over 30 samples); ``ac_ports`` after the MG resize
+   * - D2
+     - Each FDCC side was a differential-difference amplifier on a diode mirror whose device carries two
+       pair currents, so its mismatch enters doubled (2.1 mV a side); a mirror sized for 0.4 mV puts a
+       pole near 6.5 MHz in the 10 MHz X loop.
+     - high, offset, bandwidth and phase margin together
+     - Open. A fully differential stage was designed and simulated in block runs but oscillated at
+       ss_cold above 1.19 V, latched at one corner and crossed at only 2 to 7 MHz
+       (doc/failures/fdcc_fully_differential_first.rst), so the channel keeps the two-loop FDCC and
+       att_i at gain 0.125. The offset and bandwidth rows stay in signoff/pending.
+     - rows offset and bandwidth; ``stability`` (FDCC loops in DM and CM, zero and full scale)
+   * - D3
+     - With +0.2 V on the voltage port att_v's input device has VDS - VDSAT = VC - 1.0 V + (VGS - VDSAT);
+       the first cut had 0.146 V against 0.160 V at ff_hot.
+     - medium, nonlinearity and function at ff
+     - The pair is long and narrow (3u/9u) and VC spreads 70 mV over the corners. MG's threshold at
+       ff_hot is 0.123 V, not the plan's 0.18 V, so VC cannot exceed 0.753 V there, and the margin is
+       -16 mV at ff_hot (55 mV at ff_cold). Open in signoff/pending with three recorded sizes.
+     - row att_v_pair_headroom (``function``, every corner); ``dc_surface`` at ff_hot and ff_cold;
+       ``make crossings``
+   * - D4
+     - A probe on one side of a differential loop reads a mixture of the DM and CM loop gains, so a
+       loop with 41 degrees could read 100.
+     - medium, phase margin
+     - Every differential loop is broken on both sides and driven in DM and CM, at zero and at
+       full-scale input; the margin code has known-answer tests on two-pole, band-pass and
+       low-dominant-pole loops.
+     - row phase_margin (``stability``, 20 figures a corner); tests/test_figures.py
+   * - D5
+     - Loop breaks drawn as pins and joined only in the netlist would leave five open loops in the
+       delivered layout that no check sees.
+     - medium, layout deliverable
+     - The layout script draws the open leaf colpim_core_open and the closed colpim_core, which joins
+       each break pair by a strap; LVS matches colpim_core against its netlist.
+     - signoff/core.toml (DRC, LVS of colpim_core); the planted fault that leaves one strap out
 
 R1 to R9 come from the review of the plan, S1 and S2 from a second reading of the plan and the
 specification. The second reading simulated nothing; both cases held for the plan as written (the

@@ -219,8 +219,8 @@ set tail_fingers 10
 set in_w 10
 set in_l 1
 set in_fingers 4
-set rs_l 2093
-set rl_l 364
+set rs_l 3628
+set rl_l 291
 set res_w 0.5
 
 begin colpim_att_i
@@ -370,27 +370,53 @@ foreach kind $in_row {
     incr col
 }
 
-# rsil block: straight segments of one length in a row, RLp RLn RS RLn RLp,
-# each RL in two series halves; metal1 straps chain the segments. Both
-# lengths must be whole segments, and each RL half an even number of them so
-# that it starts and ends at the bottom.
-set seg_l 45.5
-set rl_segments [expr {round($rl_l / $seg_l)}]
-set rs_segments [expr {round($rs_l / $seg_l)}]
-if {$rl_segments * $seg_l != $rl_l || $rs_segments * $seg_l != $rs_l || $rl_segments % 4} {
-    error "rsil lengths $rl_l and $rs_l are not whole segments of $seg_l"
+# The segment count of a resistor is the multiple of "step" whose segment
+# length lies on the 5 nm grid and closest to the target, so the total stays
+# exactly the schematic's l.
+proc split_length {total target step} {
+    set grid [expr {round($total * 200.0)}]
+    set best 0
+    for {set count $step} {$count <= 4 * $total / $target} {incr count $step} {
+        if {$grid % $count == 0} {
+            if {$best == 0 || abs(double($total) / $count - $target) < abs(double($total) / $best - $target)} {
+                set best $count
+            }
+        }
+    }
+    if {$best == 0} {
+        error "rsil length $total does not split into segments on the grid"
+    }
+    return $best
 }
+
+# rsil block: straight segments in a row, RLp RLn RS RLn RLp, each RL in
+# two series halves of an even number of segments, so that each half starts
+# and ends at the bottom; metal1 straps chain the segments. RL and RS
+# segments differ in length so that both keep the schematic's l exactly.
+set target_l 45.0
+set rl_segments [split_length $rl_l $target_l 4]
+set rs_segments [split_length $rs_l $target_l 1]
+set rl_seg [snap [expr {double($rl_l) / $rl_segments}]]
+set rs_seg [snap [expr {double($rs_l) / $rs_segments}]]
 set rl_half [expr {$rl_segments / 2}]
 set count [expr {2 * $rl_segments + $rs_segments}]
+set rs_first [expr {2 * $rl_half}]
+set rs_final [expr {$rs_first + $rs_segments - 1}]
 set res_pitch [expr {$res_w + 0.18}]
 set res_x [expr {$centre - ($count * $res_pitch - 0.18) / 2.0}]
 set res_y [expr {[dict get $high inn] + 4.0}]
-set seg_height [expr {$seg_l + 0.7}]
 set bottom_y [expr {$res_y + 0.15}]
-set top_y [expr {$res_y + $seg_height - 0.15}]
+set rl_top [expr {$res_y + $rl_seg + 0.7 - 0.15}]
+set rs_top [expr {$res_y + $rs_seg + 0.7 - 0.15}]
 
 for {set index 0} {$index < $count} {incr index} {
+    if {$index >= $rs_first && $index <= $rs_final} {
+        set seg_l $rs_seg
+    } else {
+        set seg_l $rl_seg
+    }
     device seg_$index rsil [expr {$res_x + $index * $res_pitch}] $res_y w $res_w l $seg_l bar 0 guard 0
+    dict set seg_heights $index [expr {$seg_l + 0.7}]
 }
 
 proc seg_x {index} {
@@ -411,6 +437,7 @@ proc join_heads {first y} {
 }
 
 for {set index 0} {$index < $count} {incr index} {
+    set seg_height [dict get $seg_heights $index]
     head_pads $index
 }
 
@@ -427,7 +454,7 @@ foreach index [list 0 $rl_half [expr {2 * $rl_half}] [expr {2 * $rl_half + $rs_s
 set rring_x1 [expr {$res_x - 2.0}]
 set rring_x2 [expr {$res_x + $count * $res_pitch + 1.82}]
 set rring_y1 [expr {$res_y - 2.5}]
-set rring_y2 [expr {$res_y + $seg_height + 1.5}]
+set rring_y2 [expr {$res_y + max($rl_seg, $rs_seg) + 0.7 + 1.5}]
 tie_ring p $rring_x1 $rring_y1 $rring_x2 $rring_y2
 
 # segments from first on, joined alternately at the top and the bottom
@@ -444,6 +471,7 @@ proc meander {first count} {
 
 # each RL half starts and ends at the bottom
 set last [expr {$count - 1}]
+set top_y $rl_top
 foreach first [list 0 $rl_half [expr {$count - 2 * $rl_half}] [expr {$count - $rl_half}]] {
     meander $first $rl_half
 }
@@ -469,14 +497,13 @@ foreach index [list $last [expr {$last - $rl_half}]] {
 }
 
 # RS meanders through its segments; an odd count ends at the top
-set first [expr {2 * $rl_half}]
-set final [expr {$first + $rs_segments - 1}]
-meander $first $rs_segments
-drop [seg_x $first] $bottom_y [dict get $high srcp]
+set top_y $rs_top
+meander $rs_first $rs_segments
+drop [seg_x $rs_first] $bottom_y [dict get $high srcp]
 if {$rs_segments % 2} {
-    drop [seg_x $final] $top_y [dict get $high srcn]
+    drop [seg_x $rs_final] $top_y [dict get $high srcn]
 } else {
-    drop [seg_x $final] $bottom_y [dict get $high srcn]
+    drop [seg_x $rs_final] $bottom_y [dict get $high srcn]
 }
 
 # ports
@@ -511,10 +538,14 @@ set in_fingers 3
 set source_w 10
 set source_l 6
 set source_fingers 12
-set cm_tail_w 6
+set cm_tail_w 24
 set cm_tail_l 5
+set cm_tail_fingers 4
 set cm_pair_w 1
-set cm_pair_l 12
+set cm_pair_l 48
+set cm_casc_w 32
+set cm_casc_l 0.5
+set cm_casc_fingers 8
 set cm_load_w 1
 set cm_load_l 1.2
 set replica_w 3.8
@@ -524,10 +555,11 @@ set sink_l 10
 set rs_l 2260
 set rl_l 1312
 set res_w 0.5
-set miller_size 26
-set miller_count 3
-set centre_cap_size 26
+set comp_cap_sizes {30 20}
+set centre_cap_size 30
 set centre_cap_count 2
+set mirror_cap_size 30
+set mirror_cap_count 2
 set vxcm_cap_size 20
 
 begin colpim_att_v_open
@@ -570,6 +602,47 @@ proc fet_row {prefix type x y gap kinds sizes nets buses supply side} {
     }
 }
 
+# A row like fet_row, but with the gates taken up to the "above" buses when
+# those are given. Drain and source of an l 0.5 device lie too close to its
+# gate contact for all three to drop the same way, so such a gate leaves
+# from a pad beyond the device, and both of its gate contacts get metal2
+# enough for the area rule. Below 1 um of width the drain and source pads
+# move outwards, clear of the gate contacts.
+proc split_row {prefix type x y gap kinds sizes nets below above supply} {
+    foreach kind $kinds {
+        lassign [dict get $sizes $kind] w l
+        lassign [fet_size $type $w $l] width height inset
+        device ${prefix}_[incr ::split_count] sg13_lv_$type $x $y w $w l $l nf 1
+        set mid [expr {$y + $height / 2.0}]
+        set gate_x [expr {$x + $width / 2.0}]
+        if {$w < 1} {
+            set shift 0.1
+        } else {
+            set shift 0
+        }
+        if {$l < 1} {
+            rect metal2 [expr {$gate_x - 0.14}] [expr {$y - 0.35}] [expr {$gate_x + 0.14}] [expr {$y + 0.29}]
+            rect metal2 [expr {$gate_x - 0.14}] [expr {$y + $height - 0.29}] [expr {$gate_x + 0.14}] [expr {$y + $height + 0.35}]
+        }
+        set terminals [dict get $nets $kind]
+        if {$terminals eq "dummy"} {
+            dummy_short $x $y $width $height $inset
+            drop [expr {$x + $inset}] $mid [dict get $below $supply]
+        } else {
+            lassign $terminals drain source gate
+            drop [expr {$x + $inset - $shift}] $mid [dict get $below $drain]
+            drop [expr {$x + $width - $inset + $shift}] $mid [dict get $below $source]
+            if {$above eq ""} {
+                drop $gate_x [expr {$y + 0.15}] [dict get $below $gate]
+            } else {
+                rect metal2 [expr {$gate_x - 0.14}] [expr {$y + $height - 0.29}] [expr {$gate_x + 0.14}] [expr {$y + $height + 0.45}]
+                drop $gate_x [expr {$y + $height + 0.45}] [dict get $above $gate]
+            }
+        }
+        set x [expr {$x + $width + $gap}]
+    }
+}
+
 proc count_kind {kinds kind} {
     return [llength [lsearch -all $kinds $kind]]
 }
@@ -596,10 +669,14 @@ proc bus_set {name nets first step x1 x2} {
 set gap 0.6
 
 # row patterns: tails with the bias unit m at the centre, the input pair
-# around a centre dummy, the CM pair between dummies
+# around a centre dummy, the CM pair between dummies with its cascode
+# fingers (x) beside it, then the CM tail fingers and the replica
 set tail_row {d p n n p p n m n p p n n p d}
 set in_row {d a b b d a a b d}
-set misc_row {d s r d t c k}
+set pair_row {d s r d}
+set casc_row {x x x x x x x x}
+set rest_row {t t t t c k}
+set misc_row [concat $pair_row $casc_row $rest_row]
 set source_lower {d p n n p p n n p p n n p d}
 set source_upper {d n p p n n p p n n p p n d}
 set load_row {d l o d}
@@ -607,7 +684,8 @@ set load_row {d l o d}
 foreach {kinds kind count} [list $tail_row p $tail_fingers $tail_row n $tail_fingers $tail_row m 1 \
                                  $in_row a $in_fingers $in_row b $in_fingers \
                                  [concat $source_lower $source_upper] p $source_fingers \
-                                 [concat $source_lower $source_upper] n $source_fingers] {
+                                 [concat $source_lower $source_upper] n $source_fingers \
+                                 $misc_row t $cm_tail_fingers $misc_row x $cm_casc_fingers] {
     if {[count_kind $kinds $kind] != $count} {
         error "att_v row holds [count_kind $kinds $kind] $kind devices, not $count"
     }
@@ -625,7 +703,9 @@ set nmos_sizes [dict create d [list $tail_w $tail_l] p [list $tail_w $tail_l] n 
                     m [list $bias_w $bias_l]]
 set in_sizes [dict create d [list $in_w $in_l] a [list $in_w $in_l] b [list $in_w $in_l]]
 set misc_sizes [dict create d [list $cm_pair_w $cm_pair_l] s [list $cm_pair_w $cm_pair_l] \
-                    r [list $cm_pair_w $cm_pair_l] t [list $cm_tail_w $cm_tail_l] \
+                    r [list $cm_pair_w $cm_pair_l] \
+                    x [list [expr {double($cm_casc_w) / $cm_casc_fingers}] $cm_casc_l] \
+                    t [list [expr {double($cm_tail_w) / $cm_tail_fingers}] $cm_tail_l] \
                     c [list $replica_w $replica_l] k [list $sink_w $sink_l]]
 set source_sizes [dict create d [list $source_w $source_l] p [list $source_w $source_l] \
                       n [list $source_w $source_l]]
@@ -634,8 +714,8 @@ set load_sizes [dict create d [list $cm_load_w $cm_load_l] l [list $cm_load_w $c
 
 set tail_nets {p {srcp vss in} n {srcn vss in} m {in vss in} d dummy}
 set in_nets {a {outn srcp inp} b {outp srcn inn} d dummy}
-set misc_nets {s {cmd cmtail centre} r {cmo cmtail vc} t {cmtail vss in} c {vdd vxcm centre}
-               k {vxcm vss centre} d dummy}
+set misc_nets {s {cmd cmtail centre} r {cmfold cmtail vc} x {cmo cmfold vc} t {cmtail vss in}
+               c {vdd vxcm centre} k {vxcm vss centre} d dummy}
 set source_nets {p {outp vdd cmi} n {outn vdd cmi} d dummy}
 set load_nets {l {cmd vdd cmd} o {cmo vdd cmd} d dummy}
 
@@ -664,7 +744,7 @@ set pmos_x2 [expr {$load_x + $load_width}]
 
 # Metal5 join columns. The outputs and vxcm leave at the top, the inputs,
 # bias and the CM break pair at the bottom edge beside the caps.
-set left_columns {outp vxcm srcp srcn vss centre in inp inn vc cmo cmi}
+set left_columns {outp vxcm srcp srcn vss centre in inp inn vc cmo cmi cmfold}
 set right_columns {outn vdd cmd}
 set top_exits {outp outn vxcm}
 set bottom_exits {in inp inn vc cmo cmi}
@@ -679,11 +759,11 @@ set stripe_y [expr {$tail_height + 1.2}]
 set b1_nets {srcp srcn outp outn inp inn vss}
 set b1_y [expr {$stripe_y + 1.7}]
 set in_y [expr {$b1_y + [llength $b1_nets] - 1 + 1.2}]
-set b2_nets {cmtail in vss cmd centre cmo vc vdd vxcm}
+set b2_nets {cmtail in vss cmd centre cmo cmfold vc vdd vxcm}
 set b2_y [expr {$in_y + $in_height + 1.2}]
 set misc_y [expr {$b2_y + [llength $b2_nets] - 1 + 1.2}]
 set ring_y2 [expr {$misc_y + $misc_height + 1.5}]
-set b3_nets {vdd cmi outp outn}
+set b3_nets {vc vdd cmi outp outn}
 set b3_y [expr {$ring_y2 + 1.2}]
 set well_y1 [expr {$b3_y + [llength $b3_nets] - 1 + 2.0}]
 set lower_y [expr {$well_y1 + 1.5}]
@@ -692,7 +772,7 @@ set upper_y [expr {$lower_y + $source_height + 2.0}]
 set well_y2 [expr {$upper_y + $source_height + 1.5}]
 set b4_nets {vdd cmi outp outn cmd cmo}
 set b4_y [expr {$well_y2 + 1.2}]
-set b0_nets {srcp srcn in vss outp outn centre vxcm cmo}
+set b0_nets {srcp srcn in vss outp outn centre vxcm cmfold cmd vdd}
 
 # NMOS ring and its stripe
 set ring_x1 [expr {$nmos_x1 - 1.5}]
@@ -710,25 +790,6 @@ tie_ring n $well_x1 $well_y1 $well_x2 $well_y2
 rect nsd $well_x1 $well_stripe_y $well_x2 [expr {$well_stripe_y + 0.5}]
 rect metal1 $well_x1 $well_stripe_y $well_x2 [expr {$well_stripe_y + 0.5}]
 rect nsc [expr {$well_x1 + 0.9}] [expr {$well_stripe_y + 0.15}] [expr {$well_x2 - 0.9}] [expr {$well_stripe_y + 0.35}]
-
-# The segment count of a resistor is the multiple of "step" whose segment
-# length lies on the 5 nm grid and closest to the target, so the total stays
-# exactly the schematic's l.
-proc split_length {total target step} {
-    set grid [expr {round($total * 200.0)}]
-    set best 0
-    for {set count $step} {$count <= 4 * $total / $target} {incr count $step} {
-        if {$grid % $count == 0} {
-            if {$best == 0 || abs(double($total) / $count - $target) < abs(double($total) / $best - $target)} {
-                set best $count
-            }
-        }
-    }
-    if {$best == 0} {
-        error "rsil length $total does not split into segments on the grid"
-    }
-    return $best
-}
 
 # rsil block geometry, needed for the bottom bus length
 set target_l 80.0
@@ -755,7 +816,14 @@ bus_set b4 $b4_nets $b4_y 1.0 $bus_x1 $bus_x2
 # NMOS rows
 fet_row tail nmos [expr {$axis - $tail_width / 2.0}] 0 $gap $tail_row $nmos_sizes $tail_nets $b0 vss down
 fet_row in nmos [expr {$axis - $in_width / 2.0}] $in_y $gap $in_row $in_sizes $in_nets $b1 vss down
-fet_row misc nmos [expr {$axis - $misc_width / 2.0}] $misc_y $gap $misc_row $misc_sizes $misc_nets $b2 vss down
+
+# The cascode fingers (l 0.5) take their gates up to vc above the ring.
+set split_count 0
+set x [expr {$axis - $misc_width / 2.0}]
+foreach {kinds above} [list $pair_row "" $casc_row $b3 $rest_row ""] {
+    split_row misc nmos $x $misc_y $gap $kinds $misc_sizes $misc_nets $b2 $above vss
+    set x [expr {$x + [row_width nmos $misc_sizes $kinds $gap] + $gap}]
+}
 
 # PMOS rows
 fet_row lower pmos $source_x $lower_y $gap $source_lower $source_sizes $source_nets $b3 vdd down
@@ -764,7 +832,8 @@ fet_row load pmos $load_x $upper_y $gap $load_row $load_sizes $load_nets $b4 vdd
 
 # bus joins, down to the cap row's lower edge for the bottom exits
 set cap_top [expr {[dict get $b0 [lindex $b0_nets end]] - 2.5}]
-set edge_y [expr {$cap_top - max($miller_size, $centre_cap_size, $vxcm_cap_size) - 1.2}]
+set edge_y [expr {$cap_top - max([tcl::mathfunc::max {*}$comp_cap_sizes], $centre_cap_size, $mirror_cap_size,
+                                   $vxcm_cap_size) - 1.2}]
 set exit_y [expr {[dict get $b4 [lindex $b4_nets end]] + 1.5}]
 set index 0
 foreach net $left_columns {
@@ -869,16 +938,27 @@ if {$rs_segments % 2} {
     drop [seg_x $rs_final] $bottom_y [dict get $b0 srcn]
 }
 
-# cap_cmim units along the bottom edge: vxcm, the centre caps, the Miller caps
+# cap_cmim units along the bottom edge, tops aligned: vxcm, the centre
+# caps, the compensation caps on cmfold and the mirror caps on cmd. Every
+# unit with its top plate on centre must sit in one run, since a single
+# TopMetal1 bar joins those plates.
 set cap_gap 2.0
-set caps {}
+set caps [list [list vxcm $vxcm_cap_size vxcm vss]]
 for {set index 0} {$index < $centre_cap_count} {incr index} {
     lappend caps [list centre$index $centre_cap_size centre vss]
 }
-for {set index 0} {$index < $miller_count} {incr index} {
-    lappend caps [list miller$index $miller_size centre cmo]
+set index 0
+foreach size $comp_cap_sizes {
+    lappend caps [list comp$index $size centre cmfold]
+    incr index
 }
-set caps [linsert $caps 0 [list vxcm $vxcm_cap_size vxcm vss]]
+for {set index 0} {$index < $mirror_cap_count} {incr index} {
+    lappend caps [list mirror$index $mirror_cap_size cmd vdd]
+}
+set centre_run [lsearch -all -index 2 $caps centre]
+if {[lindex $centre_run end] - [lindex $centre_run 0] + 1 != [llength $centre_run]} {
+    error "att_v caps on centre do not sit in one run"
+}
 set x $inner_x1
 set centre_plates {}
 foreach cap $caps {
@@ -909,8 +989,7 @@ foreach cap $caps {
 # centre plates joined on TopMetal1, one riser to the centre bus
 set first [lindex $centre_plates 0]
 set final [lindex $centre_plates end]
-set plate_y [lindex $first 2]
-rect metal6 [lindex $first 0] [expr {$plate_y + 10.0}] [lindex $final 1] [expr {$plate_y + 14.0}]
+rect metal6 [lindex $first 0] [expr {$cap_top - 14.0}] [lindex $final 1] [expr {$cap_top - 10.0}]
 set riser_x [expr {([lindex $first 0] + [lindex $first 1]) / 2.0}]
 set riser_y [dict get $b0 centre]
 rect metal6 [expr {$riser_x - 1.0}] [expr {$cap_top - 3.0}] [expr {$riser_x + 1.0}] [expr {$riser_y + 1.0}]
@@ -936,12 +1015,53 @@ set attv_axis $axis
 set attv_b2 $b2
 set attv_b4 $b4
 
-# ---------------------------------------------------------------- core
-# colpim_core_open: the triode on the vertical axis x = 0, att_i above it,
-# att_v below, FDCC A and B sites left and right as mirror images. Channel
-# C1 between att_v and the triode carries g1/g2, vxcm and the X wires,
-# channel C2 between the triode and att_i carries y1/y2, and channel C3
-# along the top carries zp/zn.
+# ---------------------------------------------------------------- fdcc
+# One conveyor side is drawn once and placed twice as mirror images in
+# colpim_fdcc_open, with the shared bias stacks in their own cell below.
+# A side stacks, from the bottom: the NMOS group in a p-tap ring, the PMOS
+# tails and output devices in the vdd well, then the Y pair and the X pair,
+# each in a well of its own because its body is its tail node, and the
+# Miller cap with its nulling resistor along the top edge. Rows drop to
+# metal4 buses, joined by metal5 columns along the inner edge.
+
+# NMOS mirror, cascode, class-AB sinks and floating pair
+set mirror_w 12
+set mirror_l 4
+set mirror_fingers 3
+set fold_w 16
+set fold_l 2
+set sink_w 6
+set sink_l 20
+set float_n_w 2
+set float_n_l 1
+set float_p_w 4
+set float_p_l 1
+
+# X-to-Z copies and their cascodes, two fingers each
+set copy_n_w 6
+set copy_n_l 1.5
+set cas_n_w 8
+set cas_n_l 0.5
+set copy_p_w 5
+set copy_p_l 1
+set cas_p_w 10
+set cas_p_l 0.5
+set copy_fingers 2
+
+# PMOS tails (ty, tx and the class-AB tops td, tg) and the input pairs
+set top_w 4
+set top_l 10
+set tail_fingers 5
+set class_fingers 4
+set pair_w 9
+set pair_l 4
+set pair_fingers 4
+
+# compensation
+set rc_w 0.5
+set rc_l 200
+set rc_segments 8
+set cc_size 30
 
 proc cell_box {cell} {
     load $cell
@@ -953,6 +1073,465 @@ proc place {cell x y} {
     box [snap $x] [snap $y] [snap $x] [snap $y]
     getcell $cell child 0 0 parent [snap $x] [snap $y]
 }
+
+begin colpim_fdcc_side
+
+# Row patterns, with dummies (d, e) at the ends of the matched groups. The
+# class-AB sinks (s, t) sit side by side between the cascode and the
+# floating NMOS instead, since two l 20 dummies would widen the side by
+# 42 um. The tails ty (y) and tx (x) share two rows, so each row's
+# columns balance across the pair.
+set n1_row {d m g m g m g d}
+set n2_row {c s t f}
+set n3_row {d a b a b d e p q p q e}
+set p1_row {d y x y x y d}
+set p2_row {d x y x y x d}
+set p3_row {d k g g k d}
+set p4_row {d g k k g d}
+set p5_row {d a b a b d e p q p q e f}
+set y_row {d a b b a a b b a d}
+set x_row {d a b b a a b b a d}
+
+foreach {kinds kind count} [list $n1_row m $mirror_fingers $n1_row g $mirror_fingers \
+                                 $n3_row a $copy_fingers $n3_row p $copy_fingers \
+                                 $p5_row a $copy_fingers $p5_row p $copy_fingers \
+                                 [concat $p1_row $p2_row] y $tail_fingers [concat $p1_row $p2_row] x $tail_fingers \
+                                 [concat $p3_row $p4_row] k $class_fingers [concat $p3_row $p4_row] g $class_fingers \
+                                 $y_row a $pair_fingers $x_row b $pair_fingers] {
+    if {[count_kind $kinds $kind] != $count} {
+        error "fdcc row holds [count_kind $kinds $kind] $kind devices, not $count"
+    }
+}
+foreach {kinds first second} [list $y_row a b $x_row a b $p3_row k g $p4_row k g] {
+    if {[centroid $kinds $first] != [centroid $kinds $second]} {
+        error "fdcc row $kinds is not common centroid"
+    }
+}
+
+set n1_sizes [dict create d [list $mirror_w $mirror_l] m [list $mirror_w $mirror_l] g [list $mirror_w $mirror_l]]
+set n2_sizes [dict create c [list $fold_w $fold_l] s [list $sink_w $sink_l] t [list $sink_w $sink_l] \
+                  f [list $float_n_w $float_n_l]]
+set n3_sizes [dict create d [list $copy_n_w $copy_n_l] a [list $copy_n_w $copy_n_l] b [list $copy_n_w $copy_n_l] \
+                  e [list $cas_n_w $cas_n_l] p [list $cas_n_w $cas_n_l] q [list $cas_n_w $cas_n_l]]
+set top_sizes [dict create d [list $top_w $top_l] y [list $top_w $top_l] x [list $top_w $top_l] \
+                   k [list $top_w $top_l] g [list $top_w $top_l]]
+set p5_sizes [dict create d [list $copy_p_w $copy_p_l] a [list $copy_p_w $copy_p_l] b [list $copy_p_w $copy_p_l] \
+                  e [list $cas_p_w $cas_p_l] p [list $cas_p_w $cas_p_l] q [list $cas_p_w $cas_p_l] \
+                  f [list $float_p_w $float_p_l]]
+set pair_sizes [dict create d [list $pair_w $pair_l] a [list $pair_w $pair_l] b [list $pair_w $pair_l]]
+
+# drain, source, gate
+set n1_nets {m {d vss d} g {go vss d} d dummy}
+set n2_nets {c {gp go vcn} s {d vss vbn} t {gn vss vbn} f {gp gn vfn}}
+set n3_nets {a {xnc vss gn} b {znc vss gn} p {x xnc vcxn} q {z znc vcxn} d dummy e dummy}
+set p1_nets {y {ty vdd vbp} x {tx vdd vbp} d dummy}
+set p3_nets {k {d vdd vbp} g {gp vdd vbp} d dummy}
+set p5_nets {a {xpc vdd gp} b {zpc vdd gp} p {x xpc vcxp} q {z zpc vcxp} f {gn gp vfp} d dummy e dummy}
+set y_nets {a {go ty ya} b {d ty yb} d dummy}
+set x_nets {a {d tx s} b {go tx vxcm} d dummy}
+
+set split_count 0
+proc row_height {type sizes kinds} {
+    set height 0
+    foreach kind $kinds {
+        lassign [dict get $sizes $kind] w l
+        set height [expr {max($height, [lindex [fet_size $type $w $l] 1])}]
+    }
+    return $height
+}
+
+set gap 0.6
+foreach {row type sizes} [list n1 nmos $n1_sizes n2 nmos $n2_sizes n3 nmos $n3_sizes \
+                              p1 pmos $top_sizes p2 pmos $top_sizes p3 pmos $top_sizes p4 pmos $top_sizes \
+                              p5 pmos $p5_sizes y pmos $pair_sizes x pmos $pair_sizes] {
+    dict set row_w $row [row_width $type $sizes [set ${row}_row] $gap]
+    dict set row_h $row [row_height $type $sizes [set ${row}_row]]
+}
+set widest 0
+dict for {row w} $row_w {
+    set widest [expr {max($widest, $w)}]
+}
+set axis [expr {$widest / 2.0}]
+proc row_x {row} {
+    global axis row_w
+    return [expr {$axis - [dict get $row_w $row] / 2.0}]
+}
+proc bus_top {first nets} {
+    return [expr {$first + [llength $nets] - 1}]
+}
+
+# vertical plan: NMOS group
+set b0_nets {d go vss}
+set b1_nets {gp go vcn d vbn vss gn vfn}
+set b2_nets {xnc znc vss x z}
+set b3_nets {gn vcxn}
+set ring_y1 -1.5
+set stripe1_y [expr {[dict get $row_h n1] + 1.2}]
+set b1_y [expr {$stripe1_y + 1.7}]
+set n2_y [expr {[bus_top $b1_y $b1_nets] + 1.2}]
+set stripe2_y [expr {$n2_y + [dict get $row_h n2] + 1.2}]
+set b2_y [expr {$stripe2_y + 1.7}]
+set n3_y [expr {[bus_top $b2_y $b2_nets] + 1.2}]
+set b3_y [expr {$n3_y + [dict get $row_h n3] + 1.2}]
+set ring_y2 [expr {[bus_top $b3_y $b3_nets] + 1.5}]
+
+# the vdd well, one stripe and bus set between rows
+set b4_nets {ty tx vbp vdd}
+set b5_nets {ty tx vbp vdd}
+set b6_nets {d gp vbp vdd}
+set b7_nets {d gp vbp vdd}
+set b8_nets {xpc zpc vdd x z gn gp}
+set b9_nets {gp vcxp vfp}
+set b4_y [expr {$ring_y2 + 1.2}]
+set well_y1 [expr {[bus_top $b4_y $b4_nets] + 2.0}]
+set y [expr {$well_y1 + 1.5}]
+set well_stripes {}
+foreach {row next} {p1 b5 p2 b6 p3 b7 p4 b8} {
+    dict set row_base $row $y
+    set stripe [expr {$y + [dict get $row_h $row] + 1.2}]
+    lappend well_stripes $stripe
+    set ${next}_y [expr {$stripe + 1.7}]
+    set y [expr {[bus_top [set ${next}_y] [set ${next}_nets]] + 1.2}]
+}
+dict set row_base p5 $y
+set b9_y [expr {$y + [dict get $row_h p5] + 1.2}]
+set well_y2 [expr {[bus_top $b9_y $b9_nets] + 1.5}]
+
+# the Y and X wells
+set b10_nets {go d ya yb ty}
+set b11_nets {d go s vxcm tx}
+set b12_nets {vss x xr gn}
+set b10_y [expr {$well_y2 + 1.2}]
+set ywell_y1 [expr {[bus_top $b10_y $b10_nets] + 2.0}]
+dict set row_base y [expr {$ywell_y1 + 1.5}]
+set ywell_y2 [expr {[dict get $row_base y] + [dict get $row_h y] + 1.5}]
+set b11_y [expr {$ywell_y2 + 1.2}]
+set xwell_y1 [expr {[bus_top $b11_y $b11_nets] + 2.0}]
+dict set row_base x [expr {$xwell_y1 + 1.5}]
+set xwell_y2 [expr {[dict get $row_base x] + [dict get $row_h x] + 1.5}]
+set b12_y [expr {$xwell_y2 + 1.2}]
+set cap_y [expr {[bus_top $b12_y $b12_nets] + 2.5}]
+
+# rings and wells
+set nmos_x1 [expr {$axis - max([dict get $row_w n1], [dict get $row_w n2], [dict get $row_w n3]) / 2.0 - 1.5}]
+set nmos_x2 [expr {2 * $axis - $nmos_x1}]
+set pmos_x1 -1.5
+set pmos_x2 [expr {$widest + 1.5}]
+set pair_x1 [expr {[row_x y] - 1.5}]
+set pair_x2 [expr {2 * $axis - $pair_x1}]
+tie_ring p $nmos_x1 $ring_y1 $nmos_x2 $ring_y2
+foreach y [list $stripe1_y $stripe2_y] {
+    rect psd $nmos_x1 $y $nmos_x2 [expr {$y + 0.5}]
+    rect metal1 $nmos_x1 $y $nmos_x2 [expr {$y + 0.5}]
+    rect psc [expr {$nmos_x1 + 0.9}] [expr {$y + 0.15}] [expr {$nmos_x2 - 0.9}] [expr {$y + 0.35}]
+}
+foreach {x1 y1 x2 y2 stripes} [list $pmos_x1 $well_y1 $pmos_x2 $well_y2 $well_stripes \
+                                   $pair_x1 $ywell_y1 $pair_x2 $ywell_y2 {} \
+                                   $pair_x1 $xwell_y1 $pair_x2 $xwell_y2 {}] {
+    rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+    tie_ring n $x1 $y1 $x2 $y2
+    foreach y $stripes {
+        rect nsd $x1 $y $x2 [expr {$y + 0.5}]
+        rect metal1 $x1 $y $x2 [expr {$y + 0.5}]
+        rect nsc [expr {$x1 + 0.9}] [expr {$y + 0.15}] [expr {$x2 - 0.9}] [expr {$y + 0.35}]
+    }
+}
+
+# buses, with the metal5 columns left of every ring
+set side_exits {vdd vss ya yb s vxcm x z vbp vbn vcn vfp vfn vcxp vcxn}
+set inner_x1 [expr {min($nmos_x1, $pmos_x1, $pair_x1)}]
+foreach index {0 1 2 3 4 5 6 7 8 9 10 11 12} {
+    foreach net [set b${index}_nets] {
+        dict incr net_sets $net
+    }
+}
+set columns $side_exits
+dict for {net count} $net_sets {
+    if {$count > 1 && $net ni $columns} {
+        lappend columns $net
+    }
+}
+set bus_x1 [expr {$inner_x1 - 1.0 - [llength $columns]}]
+set res_x [expr {$inner_x1 + $cc_size + 1.2 + 4.0}]
+set res_pitch [expr {$rc_w + 0.18}]
+set rring_x2 [expr {$res_x + $rc_segments * $res_pitch + 1.82}]
+set bus_x2 [expr {max($pmos_x2, $nmos_x2, $pair_x2) + 1.0}]
+foreach index {0 1 2 3 4 5 6 7 8 9 10 11 12} {
+    unset -nocomplain b$index
+}
+bus_set b0 $b0_nets [expr {$ring_y1 - 1.2}] -1.0 $bus_x1 $bus_x2
+foreach index {1 2 3 4 5 6 7 8 9 10 11 12} {
+    bus_set b$index [set b${index}_nets] [set b${index}_y] 1.0 $bus_x1 $bus_x2
+}
+
+# rows
+split_row n1 nmos [row_x n1] 0 $gap $n1_row $n1_sizes $n1_nets $b0 "" vss
+split_row n2 nmos [row_x n2] $n2_y $gap $n2_row $n2_sizes $n2_nets $b1 "" vss
+split_row n3 nmos [row_x n3] $n3_y $gap $n3_row $n3_sizes $n3_nets $b2 $b3 vss
+foreach {row nets below} [list p1 $p1_nets $b4 p2 $p1_nets $b5 p3 $p3_nets $b6 p4 $p3_nets $b7] {
+    split_row $row pmos [row_x $row] [dict get $row_base $row] $gap [set ${row}_row] $top_sizes $nets $below "" vdd
+}
+split_row p5 pmos [row_x p5] [dict get $row_base p5] $gap $p5_row $p5_sizes $p5_nets $b8 $b9 vdd
+split_row y pmos [row_x y] [dict get $row_base y] $gap $y_row $pair_sizes $y_nets $b10 "" ty
+split_row x pmos [row_x x] [dict get $row_base x] $gap $x_row $pair_sizes $x_nets $b11 "" tx
+
+# ring ties: p-tap ring to vss, vdd well to vdd, pair wells to their tails
+foreach {x1 x2 ring_y buses net} [list $nmos_x1 $nmos_x2 $ring_y1 $b0 vss \
+                                      $pmos_x1 $pmos_x2 $well_y1 $b4 vdd \
+                                      $pair_x1 $pair_x2 $ywell_y1 $b10 ty \
+                                      $pair_x1 $pair_x2 $xwell_y1 $b11 tx] {
+    foreach x [list [expr {$x1 + 0.25}] [expr {$x2 - 0.25}]] {
+        set y [dict get $buses $net]
+        vwire 1 $x $y [expr {$ring_y + 0.25}]
+        stack $x $y 1 4
+    }
+}
+
+# Miller cap at the top edge: the bottom plate (gn) by a metal5 tab, the
+# top plate (xr) by a TopMetal1 riser
+set cell [expr {$cc_size + 1.2}]
+set x $inner_x1
+device cc cap_cmim $x $cap_y w $cc_size l $cc_size
+set tab_x [expr {$x + 2.0}]
+vwire 5 $tab_x [expr {$cap_y + 1.0}] [dict get $b12 gn] 0.6
+stack $tab_x [dict get $b12 gn] 4 5
+set riser_x [expr {$x + $cell / 2.0}]
+set riser_y [dict get $b12 xr]
+rect metal6 [expr {$riser_x - 1.0}] [expr {$riser_y - 1.0}] [expr {$riser_x + 1.0}] [expr {$cap_y + 3.0}]
+rect metal5 [expr {$riser_x - 0.6}] [expr {$riser_y - 0.6}] [expr {$riser_x + 0.6}] [expr {$riser_y + 0.6}]
+rect via5 [expr {$riser_x - 0.31}] [expr {$riser_y - 0.31}] [expr {$riser_x + 0.31}] [expr {$riser_y + 0.31}]
+stack $riser_x $riser_y 4 5
+
+# nulling resistor beside it, a meander from x to xr that starts and ends
+# at the bottom
+set seg_l [expr {double($rc_l) / $rc_segments}]
+if {$rc_segments % 2 || [snap $seg_l] != $seg_l} {
+    error "rsil length $rc_l does not split into $rc_segments segments"
+}
+set seg_height [expr {$seg_l + 0.7}]
+set res_y [expr {$cap_y + 2.5}]
+set bottom_y [expr {$res_y + 0.15}]
+set top_y [expr {$res_y + $seg_height - 0.15}]
+for {set index 0} {$index < $rc_segments} {incr index} {
+    device rc_$index rsil [expr {$res_x + $index * $res_pitch}] $res_y w $rc_w l $seg_l bar 0 guard 0
+    head_pads $index
+}
+meander 0 $rc_segments
+drop [seg_x 0] $bottom_y [dict get $b12 x]
+drop [seg_x [expr {$rc_segments - 1}]] $bottom_y [dict get $b12 xr]
+set rring_x1 [expr {$res_x - 2.0}]
+set rring_y1 [expr {$res_y - 2.5}]
+tie_ring p $rring_x1 $rring_y1 $rring_x2 [expr {$res_y + $seg_height + 1.5}]
+vwire 1 [expr {$rring_x2 - 0.25}] [dict get $b12 vss] [expr {$rring_y1 + 0.25}]
+stack [expr {$rring_x2 - 0.25}] [dict get $b12 vss] 1 4
+
+# columns, the exits down to the lower edge
+set side_exit_y [expr {[dict get $b0 [lindex $b0_nets end]] - 1.5}]
+set index 0
+foreach net $columns {
+    set x [expr {$bus_x1 + 0.5 + $index}]
+    dict set side_column $net $x
+    set ys {}
+    foreach index2 {0 1 2 3 4 5 6 7 8 9 10 11 12} {
+        if {[dict exists [set b$index2] $net]} {
+            lappend ys [dict get [set b$index2] $net]
+        }
+    }
+    foreach y $ys {
+        stack $x $y 4 5
+    }
+    if {$net in $side_exits} {
+        lappend ys $side_exit_y
+    }
+    vwire 5 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4
+    incr index
+}
+set side_bus_x1 $bus_x1
+set side_column_count [llength $columns]
+finish colpim_fdcc_side
+
+# ---------------------------------------------------------------- fdcc bias
+# The bias stacks: NMOS row in a p-tap ring, two PMOS rows in a well above,
+# their columns on the left with the exits at the top.
+
+set ref_p_w 4
+set ref_p_l 10
+set ref_p_fingers 4
+set ref_n_w 2
+set ref_n_l 4
+set ref_n_fingers 2
+
+begin colpim_fdcc_bias
+
+set bn_row {d r r c h a b e f g d}
+set bp1_row {d r r r r s c n d}
+set bp2_row {d a b c d}
+if {[count_kind $bp1_row r] != $ref_p_fingers || [count_kind $bn_row r] != $ref_n_fingers} {
+    error "bias reference fingers do not add up"
+}
+set bn_sizes [dict create d [list $ref_n_w $ref_n_l] r [list $ref_n_w $ref_n_l] a {2 1} b {2.25 1.5} \
+                  c {1.5 4} e {8 2} f {5 4} g {0.5 8} h {1 4}]
+set bp1_sizes [dict create d [list $ref_p_w $ref_p_l] r [list $ref_p_w $ref_p_l] s {6 10} c {4 10} n {4 10}]
+set bp2_sizes [dict create d {4 1} a {4 1} b {1.875 1} c {1 4}]
+set bn_nets {r {in vss in} a {vfn sn1 vfn} b {sn1 vss sn1} c {vfp vss in} e {vcn cb vcn} f {cb vss cb}
+             g {vcxn vss vcxn} h {vcxp vss in} d dummy}
+set bp1_nets {r {ip vdd ip} s {vfn vdd ip} c {vcn vdd ip} n {vcxn vdd ip} d dummy}
+set bp2_nets {a {vfp sp1 vfp} b {sp1 vdd sp1} c {vcxp vdd vcxp} d dummy}
+
+set widths {}
+foreach {type sizes row} [list nmos $bn_sizes $bn_row pmos $bp1_sizes $bp1_row pmos $bp2_sizes $bp2_row] {
+    lappend widths [row_width $type $sizes $row $gap]
+}
+set bias_width [tcl::mathfunc::max {*}$widths]
+
+set bb0_nets {in vss vfn sn1 vfp vcn cb vcxn vcxp}
+set bb1_nets {ip vdd vfn vcn vcxn}
+set bb2_nets {vfp sp1 vdd vcxp}
+set ring_y1 -1.5
+set ring_y2 [expr {[row_height nmos $bn_sizes $bn_row] + 1.5}]
+set bb1_y [expr {$ring_y2 + 1.2}]
+set well_y1 [expr {[bus_top $bb1_y $bb1_nets] + 2.0}]
+set bp1_y [expr {$well_y1 + 1.5}]
+set stripe_y [expr {$bp1_y + [row_height pmos $bp1_sizes $bp1_row] + 1.2}]
+set bb2_y [expr {$stripe_y + 1.7}]
+set bp2_y [expr {[bus_top $bb2_y $bb2_nets] + 1.2}]
+set well_y2 [expr {$bp2_y + [row_height pmos $bp2_sizes $bp2_row] + 1.5}]
+
+set bias_exits {ip in vcn vfp vfn vcxp vcxn vdd vss}
+set bus_x1 [expr {-1.5 - 1.0 - [llength $bias_exits]}]
+set bus_x2 [expr {$bias_width + 2.5}]
+bus_set bb0 $bb0_nets [expr {$ring_y1 - 1.2}] -1.0 $bus_x1 $bus_x2
+bus_set bb1 $bb1_nets $bb1_y 1.0 $bus_x1 $bus_x2
+bus_set bb2 $bb2_nets $bb2_y 1.0 $bus_x1 $bus_x2
+
+tie_ring p -1.5 $ring_y1 [expr {$bias_width + 1.5}] $ring_y2
+rect nwell -1.9 [expr {$well_y1 - 0.4}] [expr {$bias_width + 1.9}] [expr {$well_y2 + 0.4}]
+tie_ring n -1.5 $well_y1 [expr {$bias_width + 1.5}] $well_y2
+rect nsd -1.5 $stripe_y [expr {$bias_width + 1.5}] [expr {$stripe_y + 0.5}]
+rect metal1 -1.5 $stripe_y [expr {$bias_width + 1.5}] [expr {$stripe_y + 0.5}]
+rect nsc -0.6 [expr {$stripe_y + 0.15}] [expr {$bias_width + 0.6}] [expr {$stripe_y + 0.35}]
+
+split_row bn nmos 0 0 $gap $bn_row $bn_sizes $bn_nets $bb0 "" vss
+split_row bp1 pmos 0 $bp1_y $gap $bp1_row $bp1_sizes $bp1_nets $bb1 "" vdd
+split_row bp2 pmos 0 $bp2_y $gap $bp2_row $bp2_sizes $bp2_nets $bb2 "" vdd
+
+foreach {ring_y buses net} [list $ring_y1 $bb0 vss $well_y1 $bb1 vdd] {
+    foreach x [list -1.25 [expr {$bias_width + 1.25}]] {
+        set y [dict get $buses $net]
+        vwire 1 $x $y [expr {$ring_y + 0.25}]
+        stack $x $y 1 4
+    }
+}
+
+set bias_exit_y [expr {$well_y2 + 1.5}]
+set index 0
+foreach net $bias_exits {
+    set x [expr {$bus_x1 + 0.5 + $index}]
+    dict set bias_column $net $x
+    set ys [list $bias_exit_y]
+    foreach set_name {bb0 bb1 bb2} {
+        if {[dict exists [set $set_name] $net]} {
+            set y [dict get [set $set_name] $net]
+            stack $x $y 4 5
+            lappend ys $y
+        }
+    }
+    vwire 5 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4
+    incr index
+}
+set bias_bus_x1 $bus_x1
+set bias_bus_x2 $bus_x2
+finish colpim_fdcc_bias
+
+# ---------------------------------------------------------------- fdcc open
+# Side P right of the axis, side N its mirror image on the left, columns
+# inward; the bias cell below them, its columns clear of theirs. A channel
+# of metal4 tracks between them joins the exits and runs to both edges.
+
+lassign [cell_box colpim_fdcc_side] side_x1 side_y1 side_x2 side_y2
+
+begin colpim_fdcc_open
+
+set side_dx [expr {1.0 - $side_bus_x1}]
+set bias_dx [expr {-($side_column_count + 5.0) - ($bias_bus_x1 + [llength $bias_exits])}]
+place colpim_fdcc_bias $bias_dx 0
+
+set tracks {vss ip in vcn vfp vfn vcxp vcxn vxcm y2 y1 sn sp xn xp zn zp vdd}
+set track_y0 [expr {$bias_exit_y + 1.0}]
+set index 0
+foreach net $tracks {
+    dict set track $net [expr {$track_y0 + $index}]
+    incr index
+}
+set side_dy [expr {$track_y0 + [llength $tracks] - 1 + 1.0 - $side_exit_y}]
+place colpim_fdcc_side $side_dx $side_dy
+box [snap [expr {-$side_dx}]] [snap $side_dy] [snap [expr {-$side_dx}]] [snap $side_dy]
+getcell colpim_fdcc_side h child 0 0 parent [snap [expr {-$side_dx}]] [snap $side_dy]
+
+# Each track runs from its port end to its farthest exit, except the
+# supplies, which the core taps at both ends.
+set fdcc_x2 [expr {$side_dx + $side_x2 + 1.0}]
+set fdcc_x1 [expr {-$fdcc_x2}]
+foreach net $tracks {
+    if {$net in {ip in}} {
+        dict set reach $net [list $fdcc_x1]
+    } else {
+        dict set reach $net [list $fdcc_x2]
+    }
+}
+dict set reach vss [list $fdcc_x1 $fdcc_x2]
+dict set reach vdd [list $fdcc_x1 $fdcc_x2]
+
+# side exits down to the tracks, each side on its own X, Z and sense nets
+set side_p {ya y1 yb y2 x xp s sp z zp vbp ip vbn in}
+set side_n {ya y2 yb y1 x xn s sn z zn vbp ip vbn in}
+foreach {sign names} [list 1 $side_p -1 $side_n] {
+    foreach net $side_exits {
+        if {[dict exists $names $net]} {
+            set target [dict get $names $net]
+        } else {
+            set target $net
+        }
+        set x [expr {$sign * ($side_dx + [dict get $side_column $net])}]
+        set y [dict get $track $target]
+        vwire 5 $x $y [expr {$side_dy + $side_exit_y}] 0.4
+        stack $x $y 4 5
+        dict lappend reach $target $x
+    }
+}
+
+# bias exits up to the tracks
+foreach net $bias_exits {
+    set x [expr {$bias_dx + [dict get $bias_column $net]}]
+    set y [dict get $track $net]
+    vwire 5 $x $bias_exit_y $y 0.4
+    stack $x $y 4 5
+    dict lappend reach $net $x
+}
+dict for {net xs} $reach {
+    hwire 4 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [dict get $track $net] 0.4
+}
+
+# ports at the track ends: bias inputs on the left, the rest on the right
+foreach net $tracks {
+    if {$net in {ip in}} {
+        pin $net 4 [expr {$fdcc_x1 + 0.3}] [dict get $track $net]
+    } else {
+        pin $net 4 [expr {$fdcc_x2 - 0.3}] [dict get $track $net]
+    }
+}
+finish colpim_fdcc_open
+set fdcc_track $track
+set fdcc_cap_y1 [expr {$side_dy + $riser_y - 1.0}]
+set fdcc_cap_y2 [expr {$side_dy + $cap_y + $cc_size + 1.2}]
+lassign [cell_box colpim_fdcc_open] f_x1 f_y1 f_x2 f_y2
+
+# ---------------------------------------------------------------- core
+# colpim_core_open: the triode on the vertical axis x = 0, att_i above it,
+# att_v below, FDCC A and B sites left and right as mirror images. Channel
+# C1 between att_v and the triode carries g1/g2, vxcm and the X wires,
+# channel C2 between the triode and att_i carries y1/y2, and channel C3
+# along the top carries zp/zn.
 
 # A port with its own pad, since a label on a subcell's paint alone would
 # stay unattached in the parent.
@@ -1014,18 +1593,52 @@ set i_dy [expr {$c2_top + 0.5 - $i_y1}]
 place colpim_att_i $i_dx $i_dy
 set atti_top [expr {$i_y2 + $i_dy}]
 
-# FDCC sites, each as wide as att_i and as tall as the column beside it
+# FDCC sites, each as wide as att_i or the FDCC with its pin lane, and as
+# tall as the column beside it or the FDCC
 set site_gap 10.0
+set fdcc_lane 10.0
 set site_inner [expr {max(-($i_x1 + $i_dx), $i_x2 + $i_dx) + $site_gap}]
-set site_outer [expr {$site_inner + $i_x2 - $i_x1}]
+set site_outer [expr {$site_inner + max($i_x2 - $i_x1, $fdcc_lane + $f_x2 - $f_x1 + 2.0)}]
 set site_y1 $c1_top
-set site_y2 $atti_top
 set core_x1 [expr {-$site_outer}]
 set core_x2 $site_outer
 
+# Supply straps of the frame that cross the sites. The FDCC sits as low as
+# it can with its own straps clear of these and no strap over its caps.
+set frame_straps [list \
+    vss [expr {[dict get $attv_b2 vss] + $v_dy}] \
+    vdd [expr {[dict get $attv_b4 vdd] + $v_dy}] \
+    vss [expr {$triode_ring_y1 + 0.25 + $t_dy}] \
+    vdd [expr {[dict get $atti_low vdd] + $i_dy}] \
+    vss [expr {$atti_rring_y2 - 0.25 + $i_dy}]]
+set strap_w 3.0
+set strap_space [expr {$strap_w + 2.0}]
+set fdcc_dy [expr {$site_y1 + 1.5 - $f_y1}]
+while 1 {
+    set clear 1
+    foreach {net y} $frame_straps {
+        foreach own {vss vdd} {
+            if {abs($y - $fdcc_dy - [dict get $fdcc_track $own]) < $strap_space} {
+                set clear 0
+            }
+        }
+        if {$y + $strap_space / 2.0 > $fdcc_dy + $fdcc_cap_y1 && $y - $strap_space / 2.0 < $fdcc_dy + $fdcc_cap_y2} {
+            set clear 0
+        }
+    }
+    if {$clear} {
+        break
+    }
+    set fdcc_dy [expr {$fdcc_dy + 0.5}]
+    if {$fdcc_dy > $atti_top} {
+        error "no FDCC height keeps the supply straps clear"
+    }
+}
+set site_y2 [expr {max($atti_top, $fdcc_dy + $f_y2 + 1.5)}]
+
 # channel C3 along the top
-set c3 [dict create zp [expr {$atti_top + 1.5}] zn [expr {$atti_top + 2.5}]]
-set core_y2 [expr {$atti_top + 4.0}]
+set c3 [dict create zp [expr {$site_y2 + 1.5}] zn [expr {$site_y2 + 2.5}]]
+set core_y2 [expr {$site_y2 + 4.0}]
 
 # g1 and g2, att_v outputs to the triode gates
 foreach {net port sign} {g1 outp -1 g2 outn 1} {
@@ -1045,7 +1658,7 @@ set x [attv_x vxcm]
 set y [dict get $c1 vxcm]
 vwire 5 $x [expr {$attv_exit_y + $v_dy}] $y 0.4
 stack $x $y 4 5
-hwire 4 [expr {-$vxcm_x}] $vxcm_x $y 0.4
+hwire 4 [expr {min(-$vxcm_x, $x)}] [expr {max($vxcm_x, $x)}] $y 0.4
 
 # X wires from the triode along C1 to the break pins at the side edges,
 # and the sense wires from the edges back to under each site
@@ -1095,9 +1708,13 @@ foreach {net x} {zp -1.5 zn 1.5} {
     vwire 5 $x $y [expr {$core_y2 - 0.2}] 0.4
 }
 
-# FDCC site pins
+# FDCC site pins and the FDCCs
 # Stubs from the frame's tracks end on each site's edge, B mirroring A.
-# The FDCC instances and their joins to these stubs go here.
+proc track_y {net} {
+    global fdcc_track fdcc_dy
+    return [expr {[dict get $fdcc_track $net] + $fdcc_dy}]
+}
+
 set site_pins {}
 foreach {site sign} {a -1 b 1} {
     set inner [expr {$sign * $site_inner}]
@@ -1125,13 +1742,46 @@ foreach {site sign} {a -1 b 1} {
         dict set site_pins $site $pin [list $x $site_y2 metal5]
     }
 
-    # bias stubs at the outer edge
+    # the FDCC, A as drawn and B mirrored, outputs on the inner edge
+    set inner [expr {$sign * ($site_inner + $fdcc_lane)}]
+    if {$site eq "a"} {
+        place colpim_fdcc_open [expr {$inner - $f_x2}] $fdcc_dy
+        set outer [expr {$inner - ($f_x2 - $f_x1)}]
+    } else {
+        box [snap [expr {$inner + $f_x2}]] [snap $fdcc_dy] [snap [expr {$inner + $f_x2}]] [snap $fdcc_dy]
+        getcell colpim_fdcc_open h child 0 0 parent [snap [expr {$inner + $f_x2}]] [snap $fdcc_dy]
+        set outer [expr {$inner + ($f_x2 - $f_x1)}]
+    }
+
+    # X, sense and vxcm up from their site pins, Z down from theirs
+    foreach pin {xp xn sp sn vxcm zp zn} {
+        lassign [dict get $site_pins $site $pin] x y
+        set track [track_y $pin]
+        hwire 4 $inner $x $track 0.4
+        stack $x $track 4 5
+        vwire 5 $x $y $track 0.4
+    }
+
+    # y1 and y2 from the ends of their C2 tracks
+    foreach pin {y1 y2} offset {1.3 0.5} {
+        set x [expr {$sign * ($site_inner + $offset)}]
+        set y [dict get $c2 $pin]
+        set track [track_y $pin]
+        hwire 4 [expr {$sign * ($site_inner - 0.2)}] $x $y 0.4
+        stack $x $y 4 5
+        vwire 5 $x $y $track 0.4
+        stack $x $track 4 5
+        hwire 4 $inner $x $track 0.4
+    }
+
+    # bias inputs to the outer edge
     set edge [expr {$sign * $site_outer}]
-    foreach pin {ip in} offset {10.0 12.0} {
-        set y [expr {$site_y1 + $offset}]
-        hwire 4 [expr {$edge - $sign * 0.2}] [expr {$edge - $sign * 2.0}] $y 0.4
+    foreach pin {ip in} {
+        set y [track_y $pin]
+        hwire 4 $outer [expr {$edge - $sign * 0.2}] $y 0.4
         dict set site_pins $site $pin [list [expr {$edge - $sign * 2.0}] $y metal4]
     }
+    dict set fdcc_taps $site [list [expr {$outer - $sign * 6.0}] [expr {$inner + $sign * 2.0}]]
 }
 puts "SITE a [snap $core_x1] [snap $site_y1] [snap [expr {-$site_inner}]] [snap $site_y2]"
 puts "SITE b [snap $site_inner] [snap $site_y1] [snap $core_x2] [snap $site_y2]"
@@ -1143,7 +1793,6 @@ dict for {site pins} $site_pins {
 
 # VDD and VSS straps on TopMetal1, a comb from each side edge
 set bar 3.0
-set strap_w 3.0
 set vss_x [expr {$core_x1 + $bar / 2.0}]
 set vdd_x [expr {$core_x2 - $bar / 2.0}]
 set attv_axis_x [expr {$attv_axis + $v_dx}]
@@ -1152,7 +1801,9 @@ set straps [list \
     vdd [expr {[dict get $attv_b4 vdd] + $v_dy}] 4 [list [expr {$attv_axis_x - 30}] $attv_axis_x [expr {$attv_axis_x + 30}]] \
     vss [expr {$triode_ring_y1 + 0.25 + $t_dy}] 1 [list 0] \
     vdd [expr {[dict get $atti_low vdd] + $i_dy}] 4 [list -30 20 35] \
-    vss [expr {$atti_rring_y2 - 0.25 + $i_dy}] 1 [list 0]]
+    vss [expr {$atti_rring_y2 - 0.25 + $i_dy}] 1 [list 0] \
+    vss [track_y vss] 4 [concat {*}[dict values $fdcc_taps]] \
+    vdd [track_y vdd] 4 [concat {*}[dict values $fdcc_taps]]]
 set strap_ys {}
 foreach {net y from taps} $straps {
     if {$net eq "vss"} {

@@ -22,18 +22,26 @@ xr_loadn outn centre vss rsil w=0.5u l=1312u b=0 $ 18 kohm, full-scale steering 
 
 * common-mode amplifier
 * The centre node goes to the diode side, so cmo follows it and the PMOS sources close a
-* negative loop. The Miller caps from the centre node split the pole at cmo (about 10 pF of PMOS
-* source gates) from the one at the outputs, which carry the MG gates (0.7 pF each).
-xmn_cmtail cmtail in vss vss sg13_lv_nmos w=6u l=5u $ 1 uA, half a bias unit
-xmn_cmsense cmd centre cmtail vss sg13_lv_nmos w=1u l=12u $ low gm on purpose, keeps the CM crossover low
-xmn_cmref cmo vc cmtail vss sg13_lv_nmos w=1u l=12u $ matched to the sense device
+* negative loop. The compensation caps feed the cascode source (cmfold), not cmo: a cap
+* straight onto cmo ties the PMOS source gates to the outputs at 1 MHz, the sources then act as
+* diodes from vdd and the output common mode follows a supply ripple. Through the cascode, cmo
+* keeps its gate capacitance to vdd and follows the supply instead.
+xmn_cmtail cmtail in vss vss sg13_lv_nmos w=24u l=5u $ runs in triode under the long pair, 1.7 to 2.9 uA over the corners
+xmn_cmsense cmd centre cmtail vss sg13_lv_nmos w=1u l=48u $ low gm against the cascode's, which sets the phase margin
+xmn_cmref cmfold vc cmtail vss sg13_lv_nmos w=1u l=48u $ matched to the sense device
+* The cascode and the long reference device share the span from cmtail to cmo. At ss_hot the
+* cascode drops into triode, and the loop keeps 61 degrees there.
+xmn_cmcasc cmo vc cmfold vss sg13_lv_nmos w=32u l=0.5u $ wide, low impedance at cmfold for the compensation current
 xmp_cmd cmd cmd vdd vdd sg13_lv_pmos w=1u l=1.2u $ small, keeps the pole at cmd far above the CM crossover
 xmp_cmo cmo cmd vdd vdd sg13_lv_pmos w=1u l=1.2u $ mirror load
-xc_miller1 centre cmo cap_cmim w=26u l=26u $ three units, about 3 pF, the CM loop near 66 degrees
-xc_miller2 centre cmo cap_cmim w=26u l=26u $ second unit
-xc_miller3 centre cmo cap_cmim w=26u l=26u $ third unit
-xc_centre1 centre vss cap_cmim w=26u l=26u $ slows the path through the Miller caps, the centre carries no differential signal
-xc_centre2 centre vss cap_cmim w=26u l=26u $ second unit, about 2 pF in all
+xc_comp1 centre cmfold cap_cmim w=30u l=30u $ with xc_comp2 about 1.9 pF, sets the CM crossover near 1 MHz
+xc_comp2 centre cmfold cap_cmim w=20u l=20u $ second unit
+xc_centre1 centre vss cap_cmim w=30u l=30u $ the centre carries no differential signal
+xc_centre2 centre vss cap_cmim w=30u l=30u $ second unit, about 2.7 pF in all
+* The caps on cmd slow the mirror half of the amplifier, so above a few hundred kHz only the
+* reference side drives cmo. That halves the gm seen against the cascode and buys the margin.
+xc_mirror1 cmd vdd cap_cmim w=30u l=30u $ to vdd, so the mirror gate follows a supply ripple
+xc_mirror2 cmd vdd cap_cmim w=30u l=30u $ second unit
 
 * VXCM replica of MG
 * The sink runs in triode with its gate on the centre node, so its current scales with beta and

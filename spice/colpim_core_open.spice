@@ -13,14 +13,4 @@ xfdccb vdd vss y1 y2 vxcm xbp xbn zn zp ip_fdccb in_fdccb sbp sbn colpim_fdcc_op
 * triode pair
 xtriode xap xan xbp xbn g1 g2 vss colpim_triode
 
-* wire load estimate
-cw_g1 g1 vss 10f
-cw_g2 g2 vss 10f
-cw_y1 y1 vss 15f
-cw_y2 y2 vss 15f
-cw_vxcm vxcm vss 10f
-cw_xap xap vss 10f
-cw_xan xan vss 10f
-cw_xbp xbp vss 10f
-cw_xbn xbn vss 10f
 .ends colpim_core_open

@@ -147,6 +147,22 @@ def test_phase_margin_of_a_band_pass_loop_uses_the_upper_crossing():
     assert 0 < margin < 120
 
 
+def test_phase_margin_of_a_loop_whose_dominant_pole_lies_below_the_sweep():
+    # about -95 degrees at the first point, where the gain peaks
+    frequency = np.logspace(2, 10, 1601)
+
+    def loop(f):
+        s = 1j * f
+        return 1e6 * (1 + s / 2e4) / ((1 + s / 1.0) * (1 + s / 1e3) * (1 + s / 3e7))
+    margin, crossover = figures.phase_margin(frequency, loop(frequency))
+    dense = np.logspace(4, 8, 400001)
+    exact = loop(dense)
+    at = np.argmin(np.abs(np.abs(exact) - 1))
+    assert np.degrees(np.angle(loop(frequency[0]))) < -90
+    assert crossover == pytest.approx(dense[at], rel=0.01)
+    assert margin == pytest.approx(180 + np.degrees(np.angle(exact[at])), abs=0.3)
+
+
 def test_positive_feedback_is_refused():
     frequency = np.logspace(2, 10, 801)
     with pytest.raises(MeasureError):

@@ -24,7 +24,7 @@ CROSSINGS = {
     "ff_hot_wcs": ("ff", "wcs", 105, 1.26),
 }
 BENCHES = ("levels", "function", "startup", "stability")
-CELLS = ("colpim_bias", "colpim_att_v", "colpim_att_i", "colpim_fdcc", "colpim_triode", "colpim_tia")
+CELLS = ("colpim_bias", "colpim_att_v", "colpim_att_i", "colpim_fdcc", "colpim_triode", "colpim_core_open", "colpim_tia")
 
 
 def header(mos, passives, temp, vdd):
