@@ -8,7 +8,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 BENCHES := levels function dc_surface ac_ports offset feedthrough ripple stability power startup
 CORNER ?= tt
 
-.PHONY: all typical test pytest layout rules signoff crossings clean
+.PHONY: all typical test pytest layout rules plot signoff crossings clean
 
 all: typical
 
@@ -29,6 +29,10 @@ layout:
 # the kit's latch-up tie distance and wide-line spacing, measured on the drawn core
 rules: layout
 	$(PYTHON_EXE) layout/check_rules.py build/layout/colpim_core.gds colpim_core
+
+# the layout picture of the README
+plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/colpim_core.gds colpim_core doc/core_layout.png
 
 pytest:
 	python3 -m pytest -q tests

@@ -35,7 +35,8 @@ into voltage through RF (77.6 kohm a side).
 | att_i | spice/colpim_att_i.spice | vdd vss inp inn outp outn ip |
 | fdcc | spice/colpim_fdcc.spice | vdd vss y1 y2 vxcm xp xn zp zn ip in |
 | triode | spice/colpim_triode.spice | xap xan xbp xbn g1 g2 vss |
-| core | spice/colpim_core.spice | att_v, att_i, two FDCCs, triode pair |
+| core, open leaf | spice/colpim_core_open.spice | att_v, att_i, two FDCCs, triode pair, each inner loop broken at a pin pair |
+| core | spice/colpim_core.spice | the open leaf with every break joined, the drawn product cell |
 | tia | spice/colpim_tia.spice | vdd vss inp inn outp outn vocm ip in |
 | channel | spice/colpim_channel.spice | vdd vss ibias vinp vinn iinp iinn outp outn |
 
@@ -44,52 +45,92 @@ and a top that joins it, so the stability bench measures every loop between leav
 
 ## Results
 
-Every figure below comes from `signoff run signoff/colpim.toml` (SIGNOFF OPEN) on the schematic
-netlists, with estimated wire loads and no extracted layout, at the five locked corners (tt, ss_cold,
-ss_hot, ff_cold, ff_hot) and, for the mismatch rows, 30 fixed-seed samples at tt. The table is the one
-that run leaves in build/signoff/colpim/spec/table.md. Rows that miss are listed with their reasons in
-signoff/pending.
+Every figure in the first table comes from `signoff run signoff/colpim.toml` (SIGNOFF OPEN) on the
+schematic netlists, at the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, for the
+mismatch rows, 30 fixed-seed samples at tt. The core leaf is still simulated from its schematic there,
+without wire loads, because the drawn core's extraction is signed off in signoff/core.toml and its
+benches in colpim.toml take too long for CI (see signoff/pending). The table is the one that run leaves
+in build/signoff/colpim/spec/table.md. Rows that miss are listed with their reasons in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Nonlinearity, both inputs swept over +-0.2 V, after the best-fit bilinear surface | at most 1 | 0.21947 | %FS | ff_hot | 0.18866 | 0.21947 | met on the schematic |
-| -3 dB bandwidth of each port, the other port at full scale | at least 3 | 0.90448 | MHz | ss_hot | 0.90448 | 8.9771 | missed on the schematic |
-| Output offset at zero inputs before trim, mean +- 3 sigma | at least -15, at most 15 | -45.608 | %FS | tt, 3sigma of 30 samples | -45.608 | 42.161 | missed on the schematic |
-| Feedthrough of a full-scale 100 kHz sine with the other input at zero, worse port, mean + 3 sigma of the amplitude (10 %FS is -20 dBFS) | at most 10 | 10.845 | %FS | tt, 3sigma of 30 samples | -2.3294 | 10.845 | missed on the schematic |
-| Differential output amplitude from a 50 mV, 1 MHz ripple on VDD, worse of zero and full-scale inputs (1 %FS is -40 dBFS) | at most 1 | 1.5491 | %FS | ss_hot | 0.84768 | 1.5491 | missed on the schematic |
-| Supply ripple on the differential output under mismatch, mean + 3 sigma of the amplitude (-40 dBFS) | at most 1 | 2.7993 | %FS | tt, 3sigma of 30 samples | -0.40466 | 2.7993 | missed on the schematic |
-| Phase margin of every feedback loop: each FDCC's X loop, the OTA's differential loop and its CMFB | at least 55 | 61.2 | deg | ff_cold | 61.2 | 98.6 | met on the schematic |
-| Supply power at zero inputs | at most 360 | 323.24 | uW | tt | 323.24 | 323.24 | met on the schematic |
-| Four-quadrant scale factor in a transient, within 10% of nominal | at least 6.75, at most 8.25 | 7.743 | 1/V | tt | 7.743 | 7.743 | met on the schematic |
-| Four-quadrant scale factor in a transient, right sign and within 0.6 to 1.6 of nominal | at least 4.5, at most 12 | 4.8064 | 1/V | ff_hot | 4.8064 | 11.391 | met on the schematic |
-| Power-up from a VDD ramp to a settled operating point of every loop | at most 20 | 1000 | us | ss_hot | 0 | 1000 | missed on the schematic |
+| Nonlinearity, both inputs swept over +-0.2 V, after the best-fit bilinear surface | at most 1 | 0.74017 | %FS | ss_hot | 0.29317 | 0.74017 | met on the schematic |
+| -3 dB bandwidth of each port, the other port at full scale | at least 3 | 0.92898 | MHz | ss_hot | 0.92898 | 5.6858 | missed on the schematic |
+| Output offset at zero inputs before trim, mean +- 3 sigma | at least -15, at most 15 | 48.455 | %FS | tt, 3sigma of 30 samples | -41.86 | 48.455 | missed on the schematic |
+| Feedthrough of a full-scale 100 kHz sine with the other input at zero, worse port, mean + 3 sigma of the amplitude (10 %FS is -20 dBFS) | at most 10 | 9.378 | %FS | tt, 3sigma of 30 samples | -2.5662 | 9.378 | met on the schematic |
+| Differential output amplitude from a 50 mV, 1 MHz ripple on VDD, worse of zero and full-scale inputs (1 %FS is -40 dBFS) | at most 1 | 1.5443 | %FS | ss_cold | 0.74349 | 1.5443 | missed on the schematic |
+| Supply ripple on the differential output under mismatch, mean + 3 sigma of the amplitude (-40 dBFS) | at most 1 | 2.0824 | %FS | tt, 3sigma of 30 samples | 0.24207 | 2.0824 | missed on the schematic |
+| Phase margin of every feedback loop: each FDCC's X loop, the OTA's differential loop and its CMFB | at least 55 | 60.88 | deg | ff_hot | 60.88 | 97.2 | met on the schematic |
+| Supply power at zero inputs | at most 360 | 294.49 | uW | tt | 294.49 | 294.49 | met on the schematic |
+| Four-quadrant scale factor in a transient, within 10% of nominal | at least 6.75, at most 8.25 | 7.6951 | 1/V | tt | 7.6951 | 7.6951 | met on the schematic |
+| Four-quadrant scale factor in a transient, right sign and within 0.6 to 1.6 of nominal | at least 4.5, at most 12 | 4.7625 | 1/V | ff_hot | 4.7625 | 11.437 | met on the schematic |
+| Power-up from a VDD ramp to a settled operating point of every loop | at most 20 | 8.3843 | us | ss_hot | 1.393 | 8.3843 | met on the schematic |
 | DC multiplication gain of the Verilog-A model against the transistors | at most 3 |  | % |  |  |  | not measured |
-| Supply ripple under mismatch, mean + 3 sigma of the amplitude, stretch (-46 dBFS) | at most 0.501 | 2.7993 | %FS | tt, 3sigma of 30 samples | -0.40466 | 2.7993 | missed on the schematic (stretch) |
+| Supply ripple under mismatch, mean + 3 sigma of the amplitude, stretch (-46 dBFS) | at most 0.501 | 2.0824 | %FS | tt, 3sigma of 30 samples | 0.24207 | 2.0824 | missed on the schematic (stretch) |
 | Two-tone product SFDR on the model, stretch | at least 50 |  | dB |  |  |  | not measured (stretch) |
-| Output common mode (outp + outn)/2 at zero and at full-scale inputs | at least 0.57, at most 0.63 | 0.59137 | V | ff_hot | 0.59137 | 0.60225 | met on the schematic |
-| Smallest MG overdrive against its higher terminal over the four full-scale states | at least 0.1 | 0.14112 | V | ff_cold | 0.14112 | 0.20319 | met on the schematic |
-| VC, the MG gate common mode | at least 0.72, at most 0.88 | 0.7251 | V | ff_cold | 0.7251 | 0.86998 | met on the schematic |
-| VXCM, the X common mode and triode source level | at least 0.25, at most 0.35 | 0.3589 | V | ss_hot | 0.26908 | 0.3589 | missed on the schematic |
+| Output common mode (outp + outn)/2 at zero and at full-scale inputs | at least 0.57, at most 0.63 | 0.58451 | V | ff_hot | 0.58451 | 0.59644 | met on the schematic |
+| Smallest MG overdrive against its higher terminal over the four full-scale states | at least 0.1 | 0.15774 | V | ss_cold | 0.15774 | 0.18543 | met on the schematic |
+| VDS - VDSAT of att_v's input device at +0.2 V on the voltage port (gate 0.95 V, drain at VC - 50 mV) | at least 0.05 | -0.017724 | V | ff_hot | -0.017724 | 0.18697 | missed on the schematic |
+| VC, the MG gate common mode | at least 0.72, at most 0.88 | 0.72839 | V | ff_cold | 0.72839 | 0.79874 | met on the schematic |
+| VXCM, the X common mode and triode source level | at least 0.25, at most 0.35 | 0.33913 | V | ss_hot | 0.27892 | 0.33913 | met on the schematic |
 | VOCM, the output common-mode reference | at least 0.57, at most 0.63 | 0.6061 | V | ss_hot | 0.59559 | 0.6061 | met on the schematic |
-| MG overdrive at zero input | at least 0.18, at most 0.28 | 0.27792 | V | ss_hot | 0.21066 | 0.27792 | met on the schematic |
+| MG overdrive at zero input | at least 0.18, at most 0.28 | 0.26748 | V | ss_hot | 0.22673 | 0.26748 | met on the schematic |
 
-The main function holds: the four-quadrant scale factor is 7.74 /V at tt (7.5 /V nominal) and stays
-within 4.81 to 11.39 /V over the corners, with 0.22 %FS of nonlinearity at worst. The open rows are the
-current-port bandwidth, the offset and feedthrough under mismatch, supply ripple, and VXCM (with the
-start-up check that watches it) at ss_hot.
+The main function holds: the four-quadrant scale factor is 7.70 /V at tt (7.5 /V nominal) and stays
+within 4.76 to 11.44 /V over the corners, with 0.74 %FS of nonlinearity at worst. The open rows are the
+current-port bandwidth and the offset (both set by the FDCC), supply ripple, and att_v's drain margin at
+ff_hot.
+
+Single runs with the extracted core leaf (`signoff sim` with its layout key set, parasitics "c", bias
+and TIA from their schematics) against the same corner on the schematic:
+
+| Bench, corner | Figure | Extracted core | Schematic |
+|---|---|---|---|
+| function, tt | product_gain (1/V) | 7.665 | 7.695 |
+| function, ss_hot | product_gain (1/V) | 7.942 | 7.941 |
+| ac_ports, ss_hot | bandwidth_mhz, current and voltage port | 1.05, 3.40 | 0.93, 3.61 |
+| dc_surface, ss_hot | nonlinearity_pct | 0.777 | 0.740 |
+| ripple, ss_hot, no samples | ripple_pct | 2.00 | 1.43 |
+| stability, tt | smallest phase_margin_deg | 63.4 | 62.1 |
+| core_product (core.toml) | z_full_scale_ua, ff_hot to ss_cold | 1.16 to 3.21 | |
+
+The drawn core (colpim_core, 601.9 by 436.4 um) passes the kit's DRC with no error and matches its
+netlist in LVS in `signoff run signoff/core.toml` (SIGNOFF PASS), with the planted missing-strap fault
+caught by LVS. Its X wires extract near 307 fF each, y1 and y2 near 420 fF, g1 and g2 near 200 fF and
+VXCM 463 fF, far above the first cut's estimates.
+
+## Layout
+
+The multiplier core is drawn by layout/colpim_core.tcl, a Magic script that places the kit's device
+generators and writes every wire by hand: MG1 and MG2 as a cross-quad with dummies on the core's
+axis, FDCC A and its mirror image B on either side, att_i above and att_v below, with the pairs,
+tails and sources in common centroid, interleaved resistor loads, guard rings and substrate ties.
+It draws the open leaf colpim_core_open, whose loop breaks are pins, and the product cell
+colpim_core, which joins each break pair with a strap. `make layout` writes the GDS into
+build/layout/, and `make rules` measures the kit's latch-up tie distance (LU.b) and wide-line spacing
+rules on it with layout/check_rules.py (KLayout). signoff/core.toml signs off colpim_core: DRC, LVS,
+extraction and the core's full-scale Z current into the TIA at tt, ss_cold and ff_hot.
+
+![Drawn core](doc/core_layout.png)
+
+The picture is made by `make plot` (layout/plot_layout.py) from the GDS of `make layout`.
 
 ## Use
 
 `make` runs every bench once at the typical corner and prints the results table. `make test` is the
-test command that CI runs: the measurement tests (pytest), then `signoff run signoff/colpim.toml`.
+test command that CI runs: the measurement tests (pytest), the layout and its rule check, then
+`signoff run` on signoff/colpim.toml and signoff/core.toml. `make crossings` runs the shortest
+benches at the supply, temperature and passive crossings beyond the locked corners, outside CI
+(doc/crossings.rst).
 
 The project needs these tools, which are on its machines but served by no package registry here:
-ngspice 45, the IHP SG13G2 PDK under $PDK_ROOT, and `signoff`, the sign-off command that runs the
-benches at every corner and mismatch sample and holds each figure to the specification's limits. Only
-a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
-in signoff/pending, the list of rows not met yet and parts not built yet, which CI prints. Python
-packages are pinned in requirements.txt.
+ngspice 45, Magic, KLayout's Python module ($PYTHON_EXE), the IHP SG13G2 PDK under $PDK_ROOT, and
+`signoff`, the sign-off command that runs the benches at every corner and mismatch sample and holds
+each figure to the specification's limits. Only a run that ends in SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the list of rows not met
+yet and parts not built yet, which CI prints. Python packages are pinned in requirements.txt.
 
 Benches are plain ngspice decks in benches/, and colpim_meas/ reads their raw files and prints each
-figure. The review of the plan and the runs that cover each finding are in doc/design_review.rst, and
-doc/failures/ keeps a short note on each design failure met so far.
+figure. Planted faults for the sign-off are patches in tests/faults/. The review of the plan and the
+runs that cover each finding are in doc/design_review.rst, and doc/failures/ keeps a short note on
+each design failure met so far.
