@@ -458,6 +458,25 @@ set rring_y2 [expr {$res_y + max($rl_seg, $rs_seg) + 0.7 + 1.5}]
 tie_ring p $rring_x1 $rring_y1 $rring_x2 $rring_y2
 
 # segments from first on, joined alternately at the top and the bottom
+# The two halves of each RL sit on either side of RS and meet under the block,
+# RLp on metal5 and RLn on metal4.
+proc join_load_halves {rl_half last} {
+    global bottom_y
+    set a [seg_x [expr {$rl_half - 1}]]
+    set b [seg_x [expr {$last - $rl_half + 1}]]
+    stack $a $bottom_y 2 5
+    stack $b $bottom_y 2 5
+    hwire 5 $a $b $bottom_y
+    set a [seg_x [expr {2 * $rl_half - 1}]]
+    set b [seg_x [expr {$last - 2 * $rl_half + 1}]]
+    set y [expr {$bottom_y - 1.0}]
+    stack $a $bottom_y 2 4
+    stack $b $bottom_y 2 4
+    vwire 4 $a $bottom_y $y
+    vwire 4 $b $bottom_y $y
+    hwire 4 $a $b $y
+}
+
 proc meander {first count} {
     global top_y bottom_y
     for {set k 0} {$k < $count - 1} {incr k} {
@@ -478,20 +497,7 @@ foreach first [list 0 $rl_half [expr {$count - 2 * $rl_half}] [expr {$count - $r
 drop [seg_x 0] $bottom_y [dict get $high outp]
 drop [seg_x $rl_half] $bottom_y [dict get $high outn]
 
-# the halves of each RL meet under the block, RLp on metal5 and RLn on metal4
-set a [seg_x [expr {$rl_half - 1}]]
-set b [seg_x [expr {$last - $rl_half + 1}]]
-stack $a $bottom_y 2 5
-stack $b $bottom_y 2 5
-hwire 5 $a $b $bottom_y
-set a [seg_x [expr {2 * $rl_half - 1}]]
-set b [seg_x [expr {$last - 2 * $rl_half + 1}]]
-set y [expr {$bottom_y - 1.0}]
-stack $a $bottom_y 2 4
-stack $b $bottom_y 2 4
-vwire 4 $a $bottom_y $y
-vwire 4 $b $bottom_y $y
-hwire 4 $a $b $y
+join_load_halves $rl_half $last
 foreach index [list $last [expr {$last - $rl_half}]] {
     vwire 1 [seg_x $index] $bottom_y [expr {$rring_y1 + 0.25}] 0.46
 }
@@ -915,19 +921,7 @@ drop [seg_x $rl_half] $bottom_y [dict get $b0 outn]
 drop [seg_x $last] $bottom_y [dict get $b0 centre]
 drop [seg_x [expr {$last - $rl_half}]] $bottom_y [dict get $b0 centre]
 
-set a [seg_x [expr {$rl_half - 1}]]
-set b [seg_x [expr {$last - $rl_half + 1}]]
-stack $a $bottom_y 2 5
-stack $b $bottom_y 2 5
-hwire 5 $a $b $bottom_y
-set a [seg_x [expr {2 * $rl_half - 1}]]
-set b [seg_x [expr {$last - 2 * $rl_half + 1}]]
-set y [expr {$bottom_y - 1.0}]
-stack $a $bottom_y 2 4
-stack $b $bottom_y 2 4
-vwire 4 $a $bottom_y $y
-vwire 4 $b $bottom_y $y
-hwire 4 $a $b $y
+join_load_halves $rl_half $last
 
 set top_y $rs_top
 meander $rs_first $rs_segments
