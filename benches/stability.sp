@@ -1,4 +1,6 @@
 * Colpim loop gains by Tian's method at every break point
+.include spice/colpim_bias.spice
+.include spice/colpim_tia.spice
 .include benches/ports.inc
 vdd vdd 0 {vdd}
 vdv dv 0 0

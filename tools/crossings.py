@@ -1,8 +1,9 @@
 """Run the blocks' shortest benches at the crossings beyond the locked corners: python3 tools/crossings.py [BENCH ...].
 
-Each run joins the corner's model sections, the schematic netlists and the bench deck in
-build/crossings/BENCH/CROSSING/, runs ngspice and the project's measurement code there, and writes
-the table of figures to build/crossings/table.rst (the source of doc/crossings.rst)."""
+Each run joins the corner's model sections, the drawn core's extracted leaf (from `signoff extract`),
+the bias and TIA schematics and the bench deck in build/crossings/BENCH/CROSSING/, runs ngspice and
+the project's measurement code there, and writes the table of figures to build/crossings/table.rst
+(the source of doc/crossings.rst)."""
 
 import concurrent.futures
 import os
@@ -24,7 +25,7 @@ CROSSINGS = {
     "ff_hot_wcs": ("ff", "wcs", 105, 1.26),
 }
 BENCHES = ("levels", "function", "startup", "stability")
-CELLS = ("colpim_bias", "colpim_att_v", "colpim_att_i", "colpim_fdcc", "colpim_triode", "colpim_core_open", "colpim_tia")
+CELLS = ("spice/colpim_bias.spice", "spice/colpim_tia.spice", "build/extracted/colpim_core_open.spice")
 
 
 def header(mos, passives, temp, vdd):
@@ -36,7 +37,8 @@ def header(mos, passives, temp, vdd):
         ".lib %s/cornerCAP.lib cap_%s" % (models, passives),
         ".lib %s/cornerHBT.lib hbt_%s" % (models, passives),
         ".lib %s/cornerDIO.lib dio_%s" % (models, mos),
-        ".option seed=1 method=gear reltol=1e-4",
+        # the shunt gives the extraction's floating metal a DC path, as in signoff/core.toml
+        ".option seed=1 method=gear reltol=1e-4 rshunt=1e12",
         ".temp %g" % temp,
         ".param vdd=%g" % vdd,
     ]
@@ -63,7 +65,7 @@ def deck(bench, crossing):
         text = handle.read()
     title, body = text.split("\n", 1)
     body = inline(body)
-    cells = "".join(".include %s/spice/%s.spice\n" % (ROOT, cell) for cell in CELLS)
+    cells = "".join(".include %s/%s\n" % (ROOT, cell) for cell in CELLS if ".include %s\n" % cell not in text)
     return "%s at %s\n%s%s%s" % (title, crossing, header(*CROSSINGS[crossing]), cells, body)
 
 
@@ -106,6 +108,10 @@ def judge(values, low, high):
 
 
 def main(argv):
+    for cell in CELLS:
+        if not os.path.isfile(os.path.join(ROOT, cell)):
+            print("crossings: %s is missing" % cell, file=sys.stderr)
+            return 1
     benches = argv[1:] or BENCHES
     jobs = [(bench, crossing) for bench in benches for crossing in CROSSINGS]
     workers = int(os.environ.get("CROSSING_JOBS", "4"))
