@@ -167,6 +167,12 @@ it; every bench runs at the five locked corners in ``signoff run signoff/colpim.
      - The layout script draws the open leaf colpim_core_open and the closed colpim_core, which joins
        each break pair by a strap; LVS matches colpim_core against its netlist.
      - signoff/core.toml (DRC, LVS of colpim_core); the planted fault that leaves one strap out
+   * - E1
+     - With the extracted core, FDCC A's X common-mode loop had 50.0 degrees and the OTA loop 51.1
+       at ss MOS, -40 C, bcs.
+     - high, phase margin
+     - Less inner-node and zp-zn wiring, longer nulling resistors.
+     - row phase_margin_extracted in signoff/core.toml
 
 R1 to R9 come from the review of the plan, S1 and S2 from a second reading of the plan and the
 specification. The second reading simulated nothing; both cases held for the plan as written (the

@@ -34,6 +34,9 @@ proc device {name generator x y args} {
 # Every pad is 0.4 um square, which keeps the end caps and the 0.144 um2
 # minimum metal area.
 proc stack {x y from to {size 0.2}} {
+    if {$from <= 4 && $to >= 4} {
+        bus_tap $x $y
+    }
     set half [expr {$size / 2.0}]
     set grown 0.2
     for {set level $from} {$level <= $to} {incr level} {
@@ -94,6 +97,7 @@ proc begin {cell} {
 }
 
 proc finish {cell} {
+    draw_trimmed_buses
     select top cell
     save $cell
     gds write $cell.gds
@@ -119,6 +123,47 @@ proc drop {x y bus_y} {
 # short every terminal of a dummy on metal1
 proc dummy_short {x y width height inset} {
     rect metal1 [expr {$x + $inset - 0.15}] [expr {$y + 0.045}] [expr {$x + $width - $inset + 0.15}] [expr {$y + $height - 0.045}]
+}
+
+# With bus_trim set, a bus is drawn when its cell is finished and only
+# between its outermost vias, because full-width buses put a few hundred fF
+# on the conveyors' high-impedance nodes.
+set bus_trim 0
+set trimmed_buses {}
+proc bus_set {name nets first step x1 x2} {
+    upvar $name buses
+    set index 0
+    foreach net $nets {
+        set y [expr {$first + $step * $index}]
+        dict set buses $net $y
+        if {$::bus_trim} {
+            lappend ::trimmed_buses [list [snap $y] $x1 $x2 {}]
+        } else {
+            hwire 4 $x1 $x2 $y 0.4
+        }
+        incr index
+    }
+}
+
+proc bus_tap {x y} {
+    set index 0
+    foreach bus $::trimmed_buses {
+        lassign $bus bus_y x1 x2 taps
+        if {[snap $y] == $bus_y && $x >= $x1 - 0.01 && $x <= $x2 + 0.01} {
+            lset ::trimmed_buses $index 3 [concat $taps $x]
+        }
+        incr index
+    }
+}
+
+proc draw_trimmed_buses {} {
+    foreach bus $::trimmed_buses {
+        lassign $bus y x1 x2 taps
+        if {[llength $taps] > 1} {
+            hwire 4 [tcl::mathfunc::min {*}$taps] [tcl::mathfunc::max {*}$taps] $y 0.4
+        }
+    }
+    set ::trimmed_buses {}
 }
 
 # ---------------------------------------------------------------- triode
@@ -661,17 +706,6 @@ proc centroid {kinds kind} {
     return [expr {double($sum) / [count_kind $kinds $kind]}]
 }
 
-proc bus_set {name nets first step x1 x2} {
-    upvar $name buses
-    set index 0
-    foreach net $nets {
-        set y [expr {$first + $step * $index}]
-        dict set buses $net $y
-        hwire 4 $x1 $x2 $y 0.4
-        incr index
-    }
-}
-
 set gap 0.6
 
 # row patterns: tails with the bias unit m at the centre, the input pair
@@ -1052,8 +1086,12 @@ set pair_l 4
 set pair_fingers 4
 
 # compensation
+# The nulling resistor stays in eight long segments, taller than the cap:
+# every segment adds a metal piece that only capacitors reach, and with 16
+# or 32 segments the operating point at ff_cold fell back to source
+# stepping, several times slower.
 set rc_w 0.5
-set rc_l 200
+set rc_l 800
 set rc_segments 8
 set cc_size 30
 
@@ -1068,6 +1106,7 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent [snap $x] [snap $y]
 }
 
+set bus_trim 1
 begin colpim_fdcc_side
 
 # Row patterns, with dummies (d, e) at the ends of the matched groups. The
@@ -1155,7 +1194,7 @@ proc bus_top {first nets} {
 }
 
 # vertical plan: NMOS group
-set b0_nets {d go vss}
+set b0_nets {d vss go}
 set b1_nets {gp go vcn d vbn vss gn vfn}
 set b2_nets {xnc znc vss x z}
 set b3_nets {gn vcxn}
@@ -1192,8 +1231,8 @@ set b9_y [expr {$y + [dict get $row_h p5] + 1.2}]
 set well_y2 [expr {[bus_top $b9_y $b9_nets] + 1.5}]
 
 # the Y and X wells
-set b10_nets {go d ya yb ty}
-set b11_nets {d go s vxcm tx}
+set b10_nets {go ty d ya yb}
+set b11_nets {d vxcm go s tx}
 set b12_nets {vss x xr gn}
 set b10_y [expr {$well_y2 + 1.2}]
 set ywell_y1 [expr {[bus_top $b10_y $b10_nets] + 2.0}]
@@ -1239,12 +1278,19 @@ foreach index {0 1 2 3 4 5 6 7 8 9 10 11 12} {
         dict incr net_sets $net
     }
 }
-set columns $side_exits
+# The mirror nodes d and go never run side by side, on a bus or in a
+# column: their coupling cost the X common-mode loop about 3 degrees.
+set inner_columns {go ty d tx gp gn}
+set shared {}
 dict for {net count} $net_sets {
-    if {$count > 1 && $net ni $columns} {
-        lappend columns $net
+    if {$count > 1 && $net ni $side_exits} {
+        lappend shared $net
     }
 }
+if {[lsort $shared] ne [lsort $inner_columns]} {
+    error "fdcc side columns are $shared, not $inner_columns"
+}
+set columns [concat $side_exits $inner_columns]
 set bus_x1 [expr {$inner_x1 - 1.0 - [llength $columns]}]
 set res_x [expr {$inner_x1 + $cc_size + 1.2 + 4.0}]
 set res_pitch [expr {$rc_w + 0.18}]
@@ -1450,14 +1496,20 @@ set side_dx [expr {1.0 - $side_bus_x1}]
 set bias_dx [expr {-($side_column_count + 5.0) - ($bias_bus_x1 + [llength $bias_exits])}]
 place colpim_fdcc_bias $bias_dx 0
 
+# zn and zp are the OTA's inputs, where coupling between them counts twice
+# in its loop, so they get 3 um between tracks.
 set tracks {vss ip in vcn vfp vfn vcxp vcxn vxcm y2 y1 sn sp xn xp zn zp vdd}
+set track_gaps [dict create zp 2.0]
 set track_y0 [expr {$bias_exit_y + 1.0}]
-set index 0
+set track_y $track_y0
 foreach net $tracks {
-    dict set track $net [expr {$track_y0 + $index}]
-    incr index
+    if {[dict exists $track_gaps $net]} {
+        set track_y [expr {$track_y + [dict get $track_gaps $net]}]
+    }
+    dict set track $net $track_y
+    set track_y [expr {$track_y + 1.0}]
 }
-set side_dy [expr {$track_y0 + [llength $tracks] - 1 + 1.0 - $side_exit_y}]
+set side_dy [expr {$track_y - $side_exit_y}]
 place colpim_fdcc_side $side_dx $side_dy
 box [snap [expr {-$side_dx}]] [snap $side_dy] [snap [expr {-$side_dx}]] [snap $side_dy]
 getcell colpim_fdcc_side h child 0 0 parent [snap [expr {-$side_dx}]] [snap $side_dy]
@@ -1631,8 +1683,8 @@ while 1 {
 set site_y2 [expr {max($atti_top, $fdcc_dy + $f_y2 + 1.5)}]
 
 # channel C3 along the top
-set c3 [dict create zp [expr {$site_y2 + 1.5}] zn [expr {$site_y2 + 2.5}]]
-set core_y2 [expr {$site_y2 + 4.0}]
+set c3 [dict create zp [expr {$site_y2 + 1.5}] zn [expr {$site_y2 + 4.5}]]
+set core_y2 [expr {$site_y2 + 6.0}]
 
 # g1 and g2, att_v outputs to the triode gates
 foreach {net port sign} {g1 outp -1 g2 outn 1} {
@@ -1728,7 +1780,7 @@ foreach {site sign} {a -1 b 1} {
     } else {
         set z_nets {zn zp}
     }
-    foreach pin {zp zn} net $z_nets offset {2.0 3.0} {
+    foreach pin {zp zn} net $z_nets offset {2.0 5.0} {
         set x [expr {$sign * ($site_inner + $offset)}]
         set y [dict get $c3 $net]
         stack $x $y 4 5

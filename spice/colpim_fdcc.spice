@@ -36,8 +36,8 @@ xxnc x vcxn xnc vss sg13_lv_nmos w=16u l=0.5u ng=2 $ cascode
 xznc z vcxn znc vss sg13_lv_nmos w=16u l=0.5u ng=2 $ matches xxnc
 
 * Miller compensation
-xrc x xr vss rsil w=0.5u l=200u b=0 $ 2.8 kohm nulling resistor
-xcc xr gn cap_cmim w=30u l=30u $ about 1.4 pF, holds the common-mode loop above 60 degrees
+xrc x xr vss rsil w=0.5u l=800u b=0 $ 10.8 kohm: its zero holds the X common-mode loop above 55 degrees with the drawn core's wiring
+xcc xr gn cap_cmim w=30u l=30u $ about 1.4 pF, X loops cross near 3 MHz (common mode) and 1.7 MHz (differential) at tt
 .ends colpim_fdcc_side
 
 .subckt colpim_fdcc_open vdd vss y1 y2 vxcm xp xn zp zn ip in sp sn

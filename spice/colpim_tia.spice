@@ -58,9 +58,9 @@ xm_outnn outn sinkn vss vss sg13_lv_nmos w=12u l=0.4u ng=4 $ matches xm_outnp
 * Miller compensation
 * The nulling resistor is well above 1/gm of the output stage on purpose. Its left-half-plane
 * zero buys phase at the cold corners; a longer one costs Miller loop margin at ss_hot.
-xr_zp outp zp vss rsil w=0.5u l=1700u b=0 $ 22.9 kohm, its zero holds the OTA loop above 60 degrees at ss_cold with fast resistors
-xc_cp cp zp cap_cmim w=20.5u l=20.5u $ 0.63 pF, holds the OTA loop near 60 degrees at ff_cold with the lower idle current
-xr_zn outn zn vss rsil w=0.5u l=1700u b=0 $ matches xr_zp
+xr_zp outp zp vss rsil w=0.5u l=2000u b=0 $ 26.9 kohm, its zero holds the OTA loop above 55 degrees at ss_cold with fast resistors and the drawn core's Z wiring
+xc_cp cp zp cap_cmim w=20.5u l=20.5u $ 0.63 pF, OTA loop crossing near 9 MHz at tt with the drawn core
+xr_zn outn zn vss rsil w=0.5u l=2000u b=0 $ matches xr_zp
 xc_cn cn zn cap_cmim w=20.5u l=20.5u $ matches xc_cp
 
 * feedback network

@@ -48,25 +48,26 @@ and a top that joins it, so the stability bench measures every loop between leav
 Every figure in the first table comes from `signoff run signoff/colpim.toml` (SIGNOFF OPEN) on the
 schematic netlists, at the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, for the
 mismatch rows, 30 fixed-seed samples at tt. The core leaf is still simulated from its schematic there,
-without wire loads, because the drawn core's extraction is signed off in signoff/core.toml and its
-benches in colpim.toml take too long for CI (see signoff/pending). The table is the one that run leaves
-in build/signoff/colpim/spec/table.md. Rows that miss are listed with their reasons in signoff/pending.
+without wire loads, because the 30-sample benches on the drawn core's extraction would take CI far too
+long (see signoff/pending). The stability bench runs on the extracted leaf in signoff/core.toml, below.
+The table is the one that run leaves in build/signoff/colpim/spec/table.md. Rows that miss are listed
+with their reasons in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Nonlinearity, both inputs swept over +-0.2 V, after the best-fit bilinear surface | at most 1 | 0.74017 | %FS | ss_hot | 0.29317 | 0.74017 | met on the schematic |
-| -3 dB bandwidth of each port, the other port at full scale | at least 3 | 0.92898 | MHz | ss_hot | 0.92898 | 5.6858 | missed on the schematic |
+| -3 dB bandwidth of each port, the other port at full scale | at least 3 | 0.88764 | MHz | ss_hot | 0.88764 | 5.9452 | missed on the schematic |
 | Output offset at zero inputs before trim, mean +- 3 sigma | at least -15, at most 15 | 48.455 | %FS | tt, 3sigma of 30 samples | -41.86 | 48.455 | missed on the schematic |
-| Feedthrough of a full-scale 100 kHz sine with the other input at zero, worse port, mean + 3 sigma of the amplitude (10 %FS is -20 dBFS) | at most 10 | 9.378 | %FS | tt, 3sigma of 30 samples | -2.5662 | 9.378 | met on the schematic |
-| Differential output amplitude from a 50 mV, 1 MHz ripple on VDD, worse of zero and full-scale inputs (1 %FS is -40 dBFS) | at most 1 | 1.5443 | %FS | ss_cold | 0.74349 | 1.5443 | missed on the schematic |
-| Supply ripple on the differential output under mismatch, mean + 3 sigma of the amplitude (-40 dBFS) | at most 1 | 2.0824 | %FS | tt, 3sigma of 30 samples | 0.24207 | 2.0824 | missed on the schematic |
-| Phase margin of every feedback loop: each FDCC's X loop, the OTA's differential loop and its CMFB | at least 55 | 60.88 | deg | ff_hot | 60.88 | 97.2 | met on the schematic |
+| Feedthrough of a full-scale 100 kHz sine with the other input at zero, worse port, mean + 3 sigma of the amplitude (10 %FS is -20 dBFS) | at most 10 | 9.3772 | %FS | tt, 3sigma of 30 samples | -2.5686 | 9.3772 | met on the schematic |
+| Differential output amplitude from a 50 mV, 1 MHz ripple on VDD, worse of zero and full-scale inputs (1 %FS is -40 dBFS) | at most 1 | 1.4946 | %FS | ss_cold | 0.74156 | 1.4946 | missed on the schematic |
+| Supply ripple on the differential output under mismatch, mean + 3 sigma of the amplitude (-40 dBFS) | at most 1 | 2.0588 | %FS | tt, 3sigma of 30 samples | 0.21024 | 2.0588 | missed on the schematic |
+| Phase margin of every feedback loop: each FDCC's X loop, the OTA's differential loop and its CMFB | at least 55 | 61.04 | deg | ff_hot | 61.04 | 106.7 | met on the schematic |
 | Supply power at zero inputs | at most 360 | 294.49 | uW | tt | 294.49 | 294.49 | met on the schematic |
-| Four-quadrant scale factor in a transient, within 10% of nominal | at least 6.75, at most 8.25 | 7.6951 | 1/V | tt | 7.6951 | 7.6951 | met on the schematic |
-| Four-quadrant scale factor in a transient, right sign and within 0.6 to 1.6 of nominal | at least 4.5, at most 12 | 4.7625 | 1/V | ff_hot | 4.7625 | 11.437 | met on the schematic |
-| Power-up from a VDD ramp to a settled operating point of every loop | at most 20 | 8.3843 | us | ss_hot | 1.393 | 8.3843 | met on the schematic |
+| Four-quadrant scale factor in a transient, within 10% of nominal | at least 6.75, at most 8.25 | 7.695 | 1/V | tt | 7.695 | 7.695 | met on the schematic |
+| Four-quadrant scale factor in a transient, right sign and within 0.6 to 1.6 of nominal | at least 4.5, at most 12 | 4.7624 | 1/V | ff_hot | 4.7624 | 11.437 | met on the schematic |
+| Power-up from a VDD ramp to a settled operating point of every loop | at most 20 | 8.3741 | us | ss_hot | 1.3845 | 8.3741 | met on the schematic |
 | DC multiplication gain of the Verilog-A model against the transistors | at most 3 |  | % |  |  |  | not measured |
-| Supply ripple under mismatch, mean + 3 sigma of the amplitude, stretch (-46 dBFS) | at most 0.501 | 2.0824 | %FS | tt, 3sigma of 30 samples | 0.24207 | 2.0824 | missed on the schematic (stretch) |
+| Supply ripple under mismatch, mean + 3 sigma of the amplitude, stretch (-46 dBFS) | at most 0.501 | 2.0588 | %FS | tt, 3sigma of 30 samples | 0.21024 | 2.0588 | missed on the schematic (stretch) |
 | Two-tone product SFDR on the model, stretch | at least 50 |  | dB |  |  |  | not measured (stretch) |
 | Output common mode (outp + outn)/2 at zero and at full-scale inputs | at least 0.57, at most 0.63 | 0.58451 | V | ff_hot | 0.58451 | 0.59644 | met on the schematic |
 | Smallest MG overdrive against its higher terminal over the four full-scale states | at least 0.1 | 0.15774 | V | ss_cold | 0.15774 | 0.18543 | met on the schematic |
@@ -81,23 +82,29 @@ within 4.76 to 11.44 /V over the corners, with 0.74 %FS of nonlinearity at worst
 current-port bandwidth and the offset (both set by the FDCC), supply ripple, and att_v's drain margin at
 ff_hot.
 
-Single runs with the extracted core leaf (`signoff sim` with its layout key set, parasitics "c", bias
-and TIA from their schematics) against the same corner on the schematic:
+Single runs with the extracted core leaf (`signoff sim` with its layout key set, parasitics "c", a
+1 Tohm shunt at every node as in signoff/core.toml, bias and TIA from their schematics) against the
+same corner of the schematic sign-off above:
 
 | Bench, corner | Figure | Extracted core | Schematic |
 |---|---|---|---|
-| function, tt | product_gain (1/V) | 7.665 | 7.695 |
-| function, ss_hot | product_gain (1/V) | 7.942 | 7.941 |
-| ac_ports, ss_hot | bandwidth_mhz, current and voltage port | 1.05, 3.40 | 0.93, 3.61 |
+| function, tt | product_gain (1/V) | 7.662 | 7.695 |
+| function, ss_hot | product_gain (1/V) | 7.941 | 7.941 |
+| ac_ports, ss_hot | bandwidth_mhz, current and voltage port | 0.98, 3.61 | 0.89, 3.82 |
+| ac_ports, ss_cold | bandwidth_mhz, current and voltage port | 1.00, 2.89 | 0.91, 2.69 |
 | dc_surface, ss_hot | nonlinearity_pct | 0.777 | 0.740 |
-| ripple, ss_hot, no samples | ripple_pct | 2.00 | 1.43 |
-| stability, tt | smallest phase_margin_deg | 63.4 | 62.1 |
-| core_product (core.toml) | z_full_scale_ua, ff_hot to ss_cold | 1.16 to 3.21 | |
+| ripple, ss_hot, no samples | ripple_pct | 1.70 | 1.31 |
+| ripple, ss_cold, no samples | ripple_pct | 2.58 | 1.49 |
 
-The drawn core (colpim_core, 601.9 by 436.4 um) passes the kit's DRC with no error and matches its
+The drawn core (colpim_core, 598.7 by 513.9 um) passes the kit's DRC with no error and matches its
 netlist in LVS in `signoff run signoff/core.toml` (SIGNOFF PASS), with the planted missing-strap fault
-caught by LVS. Its X wires extract near 307 fF each, y1 and y2 near 420 fF, g1 and g2 near 200 fF and
-VXCM 463 fF, far above the first cut's estimates.
+caught by LVS. The same run holds the core's full-scale Z current within its window (1.16 uA at ff_hot
+to 3.21 uA at ss_cold) and runs the stability bench on the extracted leaf at the five locked corners
+and at the crossing of ss MOS, -40 C and 1.14 V with bcs passives, the loops' worst case. Every
+loop keeps at least 59.0 degrees there (FDCC A's X common mode at zero input, the OTA's
+loop 59.3), 61.9 degrees at ff_cold and 60.6 degrees elsewhere (att_v's CM loop at ss_hot). In
+colpim_core's extraction each X net carries about 270 fF, coupling included, each Z net 190 fF, y1
+and y2 380 fF, g1 and g2 300 fF and VXCM 480 fF.
 
 ## Layout
 
@@ -109,7 +116,12 @@ It draws the open leaf colpim_core_open, whose loop breaks are pins, and the pro
 colpim_core, which joins each break pair with a strap. `make layout` writes the GDS into
 build/layout/, and `make rules` measures the kit's latch-up tie distance (LU.b) and wide-line spacing
 rules on it with layout/check_rules.py (KLayout). signoff/core.toml signs off colpim_core: DRC, LVS,
-extraction and the core's full-scale Z current into the TIA at tt, ss_cold and ff_hot.
+extraction, the core's full-scale Z current into the TIA and the stability of every loop with the
+extracted leaf in the channel.
+
+In the conveyor cells every metal4 bus runs only between its outermost vias, and the mirror nodes
+of each side never run beside each other, because wiring on those high-impedance nodes costs the X
+common-mode loop its margin. zp and zn, the OTA's inputs, run 3 um apart.
 
 ![Drawn core](doc/core_layout.png)
 
@@ -120,8 +132,8 @@ The picture is made by `make plot` (layout/plot_layout.py) from the GDS of `make
 `make` runs every bench once at the typical corner and prints the results table. `make test` is the
 test command that CI runs: the measurement tests (pytest), the layout and its rule check, then
 `signoff run` on signoff/colpim.toml and signoff/core.toml. `make crossings` runs the shortest
-benches at the supply, temperature and passive crossings beyond the locked corners, outside CI
-(doc/crossings.rst).
+benches at the supply, temperature and passive crossings beyond the locked corners on the extracted
+core leaf, outside CI (doc/crossings.rst).
 
 The project needs these tools, which are on its machines but served by no package registry here:
 ngspice 45, Magic, KLayout's Python module ($PYTHON_EXE), the IHP SG13G2 PDK under $PDK_ROOT, and
