@@ -18,7 +18,7 @@ vinp/vinn (0.85 V CM) -> att_v (NMOS, gain 0.5) ----> g1/g2 (VC +- 50 mV) -> MG1
 iinp/iinn (0.30 V CM) -> att_i (PMOS, gain 0.125) --> y1/y2 ---------------> FDCC A and FDCC B Y inputs
 FDCC A: X across MG1       FDCC B: X across MG2, its Z crossed onto A's Z
 Z sum (I_MG1 - I_MG2) -> TIA (folded cascode, class-AB output, RF) -> outp/outn (0.6 V CM)
-bias: 10 uA into ibias -> 2 uA references to every block, VC and VOCM
+bias: ibias takes a 10 uA current sink to vss -> 2 uA references to every block, VC and VOCM
 ```
 
 Each FDCC forces its X terminals to VXCM +- (Y1 - Y2), so both triode devices (MG1 and MG2, W/L = 1)
@@ -30,7 +30,7 @@ into voltage through RF (77.6 kohm a side).
 
 | Block | File | Ports |
 |---|---|---|
-| bias | spice/colpim_bias.spice | vdd vss ibias vc vocm, eight 2 uA references |
+| bias | spice/colpim_bias.spice | vdd vss ibias vc vocm, eight 2 uA references; ibias takes a 10 uA current sink to vss |
 | att_v | spice/colpim_att_v.spice | vdd vss inp inn outp outn vc vxcm in |
 | att_i | spice/colpim_att_i.spice | vdd vss inp inn outp outn ip |
 | fdcc | spice/colpim_fdcc.spice | vdd vss y1 y2 vxcm xp xn zp zn ip in |
@@ -50,8 +50,9 @@ schematic netlists, at the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff
 mismatch rows, 30 fixed-seed samples at tt. The core leaf is still simulated from its schematic there,
 without wire loads, because the 30-sample benches on the drawn core's extraction would take CI far too
 long (see signoff/pending). The stability bench runs on the extracted leaf in signoff/core.toml, below.
-The table is the one that run leaves in build/signoff/colpim/spec/table.md. Rows that miss are listed
-with their reasons in signoff/pending.
+The table is the one that run leaves in build/signoff/colpim/spec/table.md, except that the ripple
+rows' status also gives the extracted core's result from the single runs below. Rows that miss are
+listed with their reasons in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -59,15 +60,15 @@ with their reasons in signoff/pending.
 | -3 dB bandwidth of each port, the other port at full scale | at least 3 | 0.88764 | MHz | ss_hot | 0.88764 | 5.9452 | missed on the schematic |
 | Output offset at zero inputs before trim, mean +- 3 sigma | at least -15, at most 15 | 48.455 | %FS | tt, 3sigma of 30 samples | -41.86 | 48.455 | missed on the schematic |
 | Feedthrough of a full-scale 100 kHz sine with the other input at zero, worse port, mean + 3 sigma of the amplitude (10 %FS is -20 dBFS) | at most 10 | 9.3772 | %FS | tt, 3sigma of 30 samples | -2.5686 | 9.3772 | met on the schematic |
-| Differential output amplitude from a 50 mV, 1 MHz ripple on VDD, worse of zero and full-scale inputs (1 %FS is -40 dBFS) | at most 1 | 1.4946 | %FS | ss_cold | 0.74156 | 1.4946 | missed on the schematic |
-| Supply ripple on the differential output under mismatch, mean + 3 sigma of the amplitude (-40 dBFS) | at most 1 | 2.0588 | %FS | tt, 3sigma of 30 samples | 0.21024 | 2.0588 | missed on the schematic |
+| Differential output amplitude from a 50 mV, 1 MHz ripple on VDD, worse of zero and full-scale inputs (1 %FS is -40 dBFS) | at most 1 | 1.4946 | %FS | ss_cold | 0.74156 | 1.4946 | missed, by more with the extracted core |
+| Supply ripple on the differential output under mismatch, mean + 3 sigma of the amplitude (-40 dBFS) | at most 1 | 2.0588 | %FS | tt, 3sigma of 30 samples | 0.21024 | 2.0588 | missed, by more with the extracted core |
 | Phase margin of every feedback loop: each FDCC's X loop, the OTA's differential loop and its CMFB | at least 55 | 61.04 | deg | ff_hot | 61.04 | 106.7 | met on the schematic |
 | Supply power at zero inputs | at most 360 | 294.49 | uW | tt | 294.49 | 294.49 | met on the schematic |
 | Four-quadrant scale factor in a transient, within 10% of nominal | at least 6.75, at most 8.25 | 7.695 | 1/V | tt | 7.695 | 7.695 | met on the schematic |
 | Four-quadrant scale factor in a transient, right sign and within 0.6 to 1.6 of nominal | at least 4.5, at most 12 | 4.7624 | 1/V | ff_hot | 4.7624 | 11.437 | met on the schematic |
 | Power-up from a VDD ramp to a settled operating point of every loop | at most 20 | 8.3741 | us | ss_hot | 1.3845 | 8.3741 | met on the schematic |
 | DC multiplication gain of the Verilog-A model against the transistors | at most 3 |  | % |  |  |  | not measured |
-| Supply ripple under mismatch, mean + 3 sigma of the amplitude, stretch (-46 dBFS) | at most 0.501 | 2.0588 | %FS | tt, 3sigma of 30 samples | 0.21024 | 2.0588 | missed on the schematic (stretch) |
+| Supply ripple under mismatch, mean + 3 sigma of the amplitude, stretch (-46 dBFS) | at most 0.501 | 2.0588 | %FS | tt, 3sigma of 30 samples | 0.21024 | 2.0588 | missed, by more with the extracted core (stretch) |
 | Two-tone product SFDR on the model, stretch | at least 50 |  | dB |  |  |  | not measured (stretch) |
 | Output common mode (outp + outn)/2 at zero and at full-scale inputs | at least 0.57, at most 0.63 | 0.58451 | V | ff_hot | 0.58451 | 0.59644 | met on the schematic |
 | Smallest MG overdrive against its higher terminal over the four full-scale states | at least 0.1 | 0.15774 | V | ss_cold | 0.15774 | 0.18543 | met on the schematic |
@@ -79,8 +80,8 @@ with their reasons in signoff/pending.
 
 The main function holds: the four-quadrant scale factor is 7.70 /V at tt (7.5 /V nominal) and stays
 within 4.76 to 11.44 /V over the corners, with 0.74 %FS of nonlinearity at worst. The open rows are the
-current-port bandwidth and the offset (both set by the FDCC), supply ripple, and att_v's drain margin at
-ff_hot.
+bandwidth of both ports (the voltage port at ss_cold), the offset, supply ripple and att_v's drain
+margin at ff_hot.
 
 Single runs with the extracted core leaf (`signoff sim` with its layout key set, parasitics "c", a
 1 Tohm shunt at every node as in signoff/core.toml, bias and TIA from their schematics) against the
@@ -95,6 +96,7 @@ same corner of the schematic sign-off above:
 | dc_surface, ss_hot | nonlinearity_pct | 0.777 | 0.740 |
 | ripple, ss_hot, no samples | ripple_pct | 1.70 | 1.31 |
 | ripple, ss_cold, no samples | ripple_pct | 2.58 | 1.49 |
+| ripple, tt, 30 samples | ripple_pct, mean + 3 sigma | 3.05 | 2.06 |
 
 The drawn core (colpim_core, 598.7 by 513.9 um) passes the kit's DRC with no error and matches its
 netlist in LVS in `signoff run signoff/core.toml` (SIGNOFF PASS), with the planted missing-strap fault
