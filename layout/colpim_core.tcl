@@ -1087,9 +1087,9 @@ set pair_fingers 4
 
 # compensation
 # The nulling resistor stays in eight long segments, taller than the cap:
-# every segment adds a metal piece that only capacitors reach, and with 16
-# or 32 segments the operating point at ff_cold fell back to source
-# stepping, several times slower.
+# the extraction gives every segment's body a node that only capacitors
+# reach, and with 16 or 32 segments the operating point at ff_cold fell
+# back to source stepping, several times slower.
 set rc_w 0.5
 set rc_l 800
 set rc_segments 8

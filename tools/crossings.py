@@ -37,7 +37,7 @@ def header(mos, passives, temp, vdd):
         ".lib %s/cornerCAP.lib cap_%s" % (models, passives),
         ".lib %s/cornerHBT.lib hbt_%s" % (models, passives),
         ".lib %s/cornerDIO.lib dio_%s" % (models, mos),
-        # the shunt gives the extraction's floating metal a DC path, as in signoff/core.toml
+        # the shunt gives the extraction's floating rsil body nodes a DC path, as in signoff/core.toml
         ".option seed=1 method=gear reltol=1e-4 rshunt=1e12",
         ".temp %g" % temp,
         ".param vdd=%g" % vdd,

@@ -43,10 +43,10 @@ on the schematic, and the voltage port's from 3.40 to 3.61 and from 3.61 to 3.82
 ss_hot went from 2.00 to 1.70 %FS (extracted) and from 1.43 to 1.31 %FS (schematic), and the offset
 is unchanged.
 
-The resistor heads of the drawn core leave about 200 metal pieces that only capacitors reach, one
-for each rsil segment. With them the operating point at ff_cold fell from gmin stepping back to
-source stepping or a transient, up to several minutes a solve, so signoff/core.toml gives every node
-a 1 Tohm shunt. Even with the shunt, a nulling resistor drawn as 32 segments of 25 um (or 16 of 50 um)
+The extraction gives the body of every rsil segment (192 in the core) a node of its own, which only
+the body's wiring capacitors reach. With these nodes the operating point at ff_cold fell from gmin
+stepping back to source stepping or a transient, up to several minutes a solve, so
+signoff/core.toml gives every node a 1 Tohm shunt. Even with the shunt, a nulling resistor drawn as 32 segments of 25 um (or 16 of 50 um)
 still fell back to source stepping at ff_cold, about 47 s a solve and some 30 minutes for the
 stability bench. Eight segments of 100 um converge in about 10 s, at the cost of a taller conveyor
 cell.
